@@ -1,0 +1,1 @@
+"""quotaref measurement scripts run by the benches on ngspice output (see meas/settle.py)."""

@@ -1,0 +1,202 @@
+"""Settling time of a waveform written by ngspice `wrdata` (design review R5).
+
+Usage (the startup bench; igen_start uses --band 0.05 --settled-rel 0.01 and its own range):
+
+    python3 -m meas.settle FILE --name t_settle_ms --band 0.01 --final 5e-3 6e-3 \\
+        --settled-abs 1e-3 --range 1.12 1.28 [--column 1] [--scale 1] [--from T]
+
+A negative value in exponent form must be joined to its option (`--scale=-1e9`): argparse
+reads a separate `-1e9` as an option name and refuses the command.
+
+Input. `wrdata FILE v(a) v(b)` writes rows `t a t b` (with `set wr_singlescale`: `t a b`).
+Time is column 0, in seconds; --column is the file column (0-based) of the measured vector.
+v(t) is the piecewise-linear curve through the samples of that column, times --scale; every
+level below (final, settled limit, range) is in those scaled units.
+
+Definition, with [T0, T1] the final window (--final T0 T1, seconds):
+    final     = (1 / (T1 - T0)) * integral of v dt over [T0, T1]   (trapezoids on the
+                interpolated curve: a time-weighted mean, the samples are not evenly spaced)
+    settled   : max v - min v over [T0, T1] < --settled-abs, or < --settled-rel * |final|
+    in range  : LO <= final <= HI                                   (--range LO HI)
+    band      : |v - final| <= --band * |final|
+    t_settle  = the last exit from the band: the end of the last excursion of v outside the
+                band, i.e. the band-edge crossing after the last sample outside it (linear
+                interpolation), in ms; 0 if no sample from t = 0 (or --from T) on is outside.
+
+The figure is printed on stdout as `NAME = value`. The final comes from the same run, so a
+run that ends while v is still moving, or a dead output (band of zero width), would pass on
+that definition alone. Hence: if the final is not settled, or is out of range, or v is outside
+the band at the last sample, the figure is the run's stop time (last time in the file, in ms),
+followed by one line `note: ...` giving the reason; exit status 0, the limit fails by itself.
+
+Faulty input (missing or empty file, a non-numeric, non-finite or ragged line, fewer than two
+samples, time not strictly increasing, a final window outside the data or holding no sample,
+a bad option) exits with status 2, a message on stderr and no figure.
+"""
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+
+class InputError(Exception):
+    """The file or the options cannot give a measurement."""
+
+
+def read_wrdata(path, column):
+    """Return (t, v) from column 0 and `column` of an ngspice wrdata file."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"cannot read {path}: {e}")
+    rows, where = [], []
+    for n, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise InputError(f"{path}:{n}: non-numeric field in {line.strip()!r}")
+        if not all(math.isfinite(x) for x in row):
+            raise InputError(f"{path}:{n}: non-finite value in {line.strip()!r}")
+        if rows and len(row) != len(rows[0]):
+            raise InputError(f"{path}:{n}: {len(row)} columns, line {where[0]} has {len(rows[0])}")
+        rows.append(row)
+        where.append(n)
+    if len(rows) < 2:
+        raise InputError(f"{path}: {len(rows)} samples, need at least 2")
+    data = np.array(rows)
+    if not 1 <= column < data.shape[1]:
+        raise InputError(f"--column {column}: the file has columns 0..{data.shape[1] - 1}, time in 0")
+    t, v = data[:, 0], data[:, column]
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        raise InputError(f"{path}:{where[bad[0] + 1]}: time not increasing")
+    if np.array_equal(v, t):
+        raise InputError(f"--column {column} is a time column")
+    return t, v
+
+
+def clip(t, v, a, b):
+    """The piecewise-linear waveform on [a, b]: the samples inside plus interpolated ends."""
+    inside = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[inside], [b]))
+    return ts, np.interp(ts, t, v)
+
+
+def final_window(t, v, a, b):
+    """Time-weighted mean and max - min of v over [a, b]."""
+    ts, vs = clip(t, v, a, b)
+    mean = np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2 / (b - a)
+    return mean, vs.max() - vs.min()
+
+
+def last_exit(t, v, final, tol, t_from):
+    """Time of the last exit from |v - final| <= tol seen from t_from on: 0 if v never leaves
+    the band, None if v is still outside it at the last sample."""
+    ts, vs = clip(t, v, t_from, t[-1])
+    out = np.abs(vs - final) > tol
+    if out[-1]:
+        return None
+    if not out.any():
+        return 0.0
+    k = np.flatnonzero(out)[-1]
+    edge = final + tol if vs[k] > final else final - tol
+    return ts[k] + (edge - vs[k]) / (vs[k + 1] - vs[k]) * (ts[k + 1] - ts[k])
+
+
+def parse(argv):
+    p = argparse.ArgumentParser(
+        prog="python3 -m meas.settle",
+        description="Settling time (last exit from a band around the final value) of an "
+                    "ngspice wrdata waveform; prints NAME = value in ms.")
+    p.add_argument("file", help="ngspice wrdata output")
+    p.add_argument("--name", required=True, help="figure name printed as NAME = value")
+    p.add_argument("--band", type=float, required=True,
+                   help="band half-width as a fraction of |final| (0.01 for +-1 %%)")
+    p.add_argument("--final", type=float, nargs=2, required=True, metavar=("T0", "T1"),
+                   help="final window in seconds; final = time-weighted mean over it")
+    req = p.add_mutually_exclusive_group(required=True)
+    req.add_argument("--settled-abs", type=float, metavar="D",
+                     help="settled if max - min over the final window < D")
+    req.add_argument("--settled-rel", type=float, metavar="F",
+                     help="settled if max - min over the final window < F * |final|")
+    p.add_argument("--range", type=float, nargs=2, required=True, metavar=("LO", "HI"),
+                   help="the final must lie in [LO, HI] (after --scale)")
+    p.add_argument("--column", type=int, default=1,
+                   help="file column of the vector, 0-based; time is column 0 (default 1)")
+    p.add_argument("--scale", type=float, default=1.0, help="factor applied to the vector")
+    p.add_argument("--from", dest="t_from", type=float, metavar="T",
+                   help="check the band from T seconds on (default: the first sample)")
+    a = p.parse_args(argv)
+    numbers = [a.band, *a.final, *a.range, a.scale]
+    numbers += [x for x in (a.settled_abs, a.settled_rel, a.t_from) if x is not None]
+    if not all(math.isfinite(x) for x in numbers):
+        p.error("option values must be finite numbers")
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", a.name):
+        p.error(f"--name {a.name!r} is not a figure name")
+    if not 0 < a.band < 1:
+        p.error("--band must be a fraction between 0 and 1")
+    if not 0 <= a.final[0] < a.final[1]:
+        p.error("--final T0 T1 needs 0 <= T0 < T1")
+    if (a.settled_abs if a.settled_abs is not None else a.settled_rel) <= 0:
+        p.error("the settled limit must be positive")
+    if not a.range[0] < a.range[1]:
+        p.error("--range LO HI needs LO < HI")
+    if a.scale == 0:
+        p.error("--scale must not be 0")
+    return a
+
+
+def measure(a):
+    """Return (figure in ms, reason or None) for parsed options `a`."""
+    t, v = read_wrdata(a.file, a.column)
+    v = v * a.scale
+    t0, t1 = a.final
+    if t1 > t[-1] and t1 - t[-1] <= 1e-6 * (t1 - t0):   # stop time written with 8 digits
+        t1 = t[-1]
+    if t0 < t[0] or t1 > t[-1]:
+        raise InputError(f"final window {t0:g}..{t1:g} s is outside the data {t[0]:g}..{t[-1]:g} s")
+    if not np.any((t >= t0) & (t <= t1)):
+        raise InputError(f"no sample inside the final window {t0:g}..{t1:g} s")
+    t_from = t[0] if a.t_from is None else a.t_from
+    if not t[0] <= t_from < t[-1]:
+        raise InputError(f"--from {t_from:g} s is outside the data {t[0]:g}..{t[-1]:g} s")
+
+    final, spread = final_window(t, v, t0, t1)
+    limit = a.settled_abs if a.settled_abs is not None else a.settled_rel * abs(final)
+    tol = a.band * abs(final)
+    reasons = []
+    if not spread < limit:
+        reasons.append(f"final not settled: max-min {spread:.4g} over {t0 * 1e3:g}..{t1 * 1e3:g} ms,"
+                       f" limit {limit:.4g}")
+    if not a.range[0] <= final <= a.range[1]:
+        reasons.append(f"final {final:.6g} outside {a.range[0]:g}..{a.range[1]:g}")
+    t_exit = last_exit(t, v, final, tol, t_from)
+    if t_exit is None:
+        reasons.append(f"outside the band at the last sample: {v[-1]:.6g} against"
+                       f" {final:.6g} +- {tol:.4g}")
+    if reasons:
+        return t[-1] * 1e3, "; ".join(reasons)
+    return t_exit * 1e3, None
+
+
+def main(argv=None):
+    a = parse(argv)
+    try:
+        figure, reason = measure(a)
+    except InputError as e:
+        print(f"settle: error: {e}", file=sys.stderr)
+        return 2
+    print(f"{a.name} = {figure:.6g}")
+    if reason:
+        print(f"note: {a.name} is the stop time: {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
