@@ -33,6 +33,15 @@ def uicm(i):
     return s - 2.0 + math.log(i / (s + 1.0))  # s - 1 written so that it keeps precision at small i
 
 
+def uicm_array(i):
+    """uicm() on a numpy array of positive finite levels (no per-element checks beyond that)."""
+    i = np.asarray(i, float)
+    if not (np.all(np.isfinite(i)) and np.all(i > 0)):
+        raise ValueError("inversion levels must be positive finite numbers")
+    s = np.sqrt(1.0 + i)
+    return s - 2.0 + np.log(i / (s + 1.0))
+
+
 def level(v):
     """Inversion level i for (V_P - V_S)/phi_t = v: the inverse of uicm()."""
     v = float(v)
@@ -94,6 +103,12 @@ def scm_dvx_dlni(alpha, i_f2, temp_c):
     """dVX/d ln(I), volts, when every current of the stage scales together."""
     a, i = float(alpha), _check_level(i_f2)
     return phi_t(temp_c) * (math.sqrt(1 + a * i) - math.sqrt(1 + i)) / 2.0
+
+
+def scm_df_dalpha(alpha, i_f2):
+    """dF/d(alpha) = i_f2 * uicm'(alpha*i_f2) = i_f2 / (2*(sqrt(1 + alpha*i_f2) - 1))."""
+    a, i = float(alpha), _check_level(i_f2)
+    return i / (2.0 * (math.sqrt(1.0 + a * i) - 1.0))
 
 
 def vectorised(fn):

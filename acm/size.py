@@ -1,17 +1,26 @@
-"""Sizing command for the quotaref SCM PTAT stack. Hand-written.
+"""Sizing command for the quotaref SCM PTAT stack (qr_scm). Hand-written.
 
-    python3 -m acm.size                 extract I_SQ with ngspice (tt, 27 C), then size
-    python3 -m acm.size --isq-m2 3.2e-7 --isq-m1 2.5e-7    size with given specific currents
+    python3 -m acm.size            extract the unit device source-referenced (ngspice, tt,
+                                   27 C), size the stack, then simulate each proposed stage
+                                   alone in the same ngspice run and print its VX beside
+    python3 -m acm.size --no-check size only (the extraction still runs ngspice once)
 
-Targets: VREF = V_EB + sum_k VX_k, and d(VREF)/dT = 0 at 27 C. With every inversion level
-constant in temperature (all currents copies of the generator's I0 ~ I_SQ), each VX_k is PTAT,
-so sum VX(T0) = -T0 * dV_EB/dT. The emitter current of the pnp is the sum of the stack legs
-plus the direct leg iq. Each stage takes an equal share F = sum VX / (4 * phi_t), and
+Topology (qr_scm, ports vbat i1 i2 i3 i4 bot vptat): stage k has M2k from g_k (gate = drain,
+leg i_k enters there) to x_k, and M1k from x_k to s_k, both on gate g_k, both with bulk s_k
+(own p-well); s_1 = bot (the pnp emitter), s_k = x_(k-1), vptat = x_4. Every device is the unit
+nfet W2 L8: M2k = P parallel units, M1k = N_k series units, so S2/S1 = P*N_k and
 
-    alpha_k = 1 + (S2/S1_k) * (1 + sum_{j>k} I_j / I_k)     (stage 1 is at the bottom)
+    alpha_k = 1 + P*N_k * (1 + sum_{j>k} i_j / i_k)
 
-fixes S1_k for the chosen M2 (parallel unit devices) and M1 width (a series chain of units,
-each at most 20 um long). The lengths are rounded to 0.01 um and the realised figures printed.
+i_f2k = i_k / (I_SQ(V_GB) * P * W/L), and with the source-referenced fit of isq.py
+VX_k = n_s(V_GB) * phi_t * F(alpha_k, i_f2k); V_GB of the stage solves
+V_P(V_GB) = n_s * phi_t * uicm(alpha_k * i_f2k) (M1's source at its bulk).
+
+Targets: VREF = V_EB + sum VX_k with d(VREF)/dT = 0 at 27 C: every VX is PTAT when every level
+is constant in temperature, so sum VX = -T0 * dV_EB/dT (the pnp carries i1+..+i4+iq; the bias
+moves as T^0.7, I_SQ's law at UTE -1.3). The stages are sized from the bottom: each takes the
+share of what is left, N_k is rounded to a whole unit count and its rounding error is carried
+into the stages above, so the top stage (the finest step) absorbs the remainder.
 """
 import argparse
 import math
@@ -19,58 +28,132 @@ import sys
 
 from scipy.optimize import brentq
 
-from . import pnp
-from .equations import phi_t, scm_alpha, scm_dvx_dlni, scm_f
+from . import pnp, spice
+from .equations import phi_t, scm_dvx_dlni, scm_f, uicm
 
-LMAX = 20.0  # longest single device of the kit's model bins, um
-
-
-def chain(l_total):
-    """Split a length into the fewest equal devices no longer than LMAX (0.01 um grid)."""
-    n = max(1, math.ceil(l_total / LMAX - 1e-9))
-    return n, round(l_total / n, 2)
+UNIT_S = spice.UNIT_W / spice.UNIT_L
+N_MAX = 200
 
 
-def size_stack(isq_m2, isq_m1, i0=10e-9, legs=(1, 1, 1, 1), iq=0.0, m2=(2.0, 8.0, 4), m1_w=1.0,
-               temp_c=27.0, card=None, pnp_units=1):
-    if len(legs) != 4 or min(legs) <= 0:
-        raise ValueError("four positive leg ratios are needed")
-    for name, v in (("isq_m2", isq_m2), ("isq_m1", isq_m1), ("i0", i0)):
-        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
-            raise ValueError(f"{name} must be a positive number, got {v!r}")
-    card = card or pnp.load_card()
-    w2, l2, n2 = m2
-    s2 = n2 * w2 / l2
+def _positive(name, v):
+    v = float(v)
+    if not (math.isfinite(v) and v > 0):
+        raise ValueError(f"{name} must be a positive finite number, got {v!r}")
+    return v
+
+
+class ConstantTable:
+    """A source table with one (I_SQ, V_P, n_s): V_P moves with V_G at 1/n_s (the ideal case),
+    for sizing with given numbers and for tests with a known answer."""
+
+    def __init__(self, isq, n, vt0=0.9):
+        self.isq, self.n, self.vt0 = _positive("isq", isq), _positive("n", n), float(vt0)
+        self.vg = [0.0, 5.0]
+
+    def at(self, vg):
+        return self.isq, (vg - self.vt0) / self.n, self.n
+
+
+def solve_stage(table, n_series, p_parallel, i_top, i_through, temp_c=27.0):
+    """ACM prediction for one stage; returns a dict (VX in volts, V_GB, levels, alpha)."""
+    i_top = _positive("i_top", i_top)
+    i_thr = float(i_through)
+    if not (math.isfinite(i_thr) and i_thr >= 0):
+        raise ValueError(f"i_through must be zero or positive, got {i_through!r}")
+    if n_series <= 0 or p_parallel <= 0:
+        raise ValueError(f"unit counts must be positive: N = {n_series!r}, P = {p_parallel!r}")
+    vt = phi_t(temp_c)
+    s2 = p_parallel * UNIT_S
+    alpha = 1.0 + p_parallel * n_series * (1.0 + i_thr / i_top)
+
+    def res(vg):
+        isq, vp, n = table.at(vg)
+        return vp - n * vt * uicm(alpha * i_top / (isq * s2))
+
+    lo, hi = table.vg[0], table.vg[-1]
+    if res(lo) * res(hi) > 0:
+        raise ValueError(f"no gate voltage in {lo}..{hi} V carries {i_top!r} A at N = {n_series}")
+    vg = brentq(res, lo, hi, xtol=1e-7)
+    isq, vp, n = table.at(vg)
+    i_f2 = i_top / (isq * s2)
+    f = scm_f(alpha, i_f2)
+    return {"vg": vg, "isq": isq, "n": n, "i_f2": i_f2, "alpha": alpha, "F": f,
+            "vx": n * vt * f, "n_series": n_series, "p": p_parallel}
+
+
+def size_stack(table, i0=10e-9, legs=(1, 1, 1, 1), iq=0.0, p_parallel=4, temp_c=27.0,
+               card=None, pnp_units=1, sum_vx=None):
+    """Size N_1..N_4; sum_vx (V) overrides the target that the pnp card gives."""
+    if len(legs) != 4:
+        raise ValueError("four leg ratios are needed")
+    for k, x in enumerate(legs):
+        _positive(f"leg {k + 1}", x)
+    i0 = _positive("i0", i0)
+    if not (math.isfinite(float(iq)) and iq >= 0):
+        raise ValueError(f"iq must be zero or positive, got {iq!r}")
+    if int(p_parallel) != p_parallel or p_parallel < 1:
+        raise ValueError(f"P must be a whole number >= 1, got {p_parallel!r}")
+    card = card if card is not None else pnp.load_card()
     currents = [k * i0 for k in legs]
     i_e = sum(currents) + iq
-    vt = phi_t(temp_c)
     veb = pnp.veb(i_e, temp_c, card, pnp_units)
-    slope = pnp.veb_slope(i_e, temp_c, card, pnp_units, i_exponent=0.7)  # I_SQ ~ T^0.7 (UTE -1.3)
-    t0 = temp_c + 273.15
-    sum_vx = -t0 * slope
-    f_each = sum_vx / vt / 4.0
-    stages = []
+    slope = pnp.veb_slope(i_e, temp_c, card, pnp_units, i_exponent=0.7)
+    target = -(temp_c + 273.15) * slope if sum_vx is None else _positive("sum_vx", sum_vx)
+    stages, done = [], 0.0
     for k in range(4):
-        i_top = currents[k]
-        i_thr = sum(currents[k + 1:])
-        i_f2 = i_top / (isq_m2 * s2)
-        alpha = brentq(lambda a: scm_f(a, i_f2) - f_each, 1.0 + 1e-9, 1e9)
-        # the ratio of specific currents: I_S2/I_S1 = (isq_m2*S2)/(isq_m1*S1)
-        ratio = (alpha - 1.0) / (1.0 + i_thr / i_top)      # = I_S2 / I_S1
-        s1 = isq_m2 * s2 / (isq_m1 * ratio)
-        n1, l1 = chain(m1_w / s1)
-        s1_real = m1_w / (n1 * l1)
-        a_real = 1.0 + (isq_m2 * s2) / (isq_m1 * s1_real) * (1.0 + i_thr / i_top)
-        f_real = scm_f(a_real, i_f2)
-        stages.append({"stage": k + 1, "i_na": i_top * 1e9, "i_thr_na": i_thr * 1e9, "i_f2": i_f2,
-                       "alpha": a_real, "F": f_real, "vx_mv": 1e3 * vt * f_real,
-                       "m1": (n1, m1_w, l1), "m2": (n2, w2, l2), "i_f1": a_real * i_f2,
-                       "dvx_dlni_mv": 1e3 * scm_dvx_dlni(a_real, i_f2, temp_c)})
-    total = sum(s["vx_mv"] for s in stages) * 1e-3
-    return {"i_e_na": i_e * 1e9, "veb_v": veb, "veb_slope_mv_k": slope * 1e3,
-            "sum_vx_target_v": sum_vx, "sum_vx_v": total, "vref_v": veb + total,
-            "f_target": f_each, "stages": stages,
-            "dvref_dlni0_mv": sum(s["dvx_dlni_mv"] for s in stages)}
+        i_top, i_thr = currents[k], sum(currents[k + 1:])
+        want = (target - done) / (4 - k)
+
+        def miss(n):
+            return solve_stage(table, n, p_parallel, i_top, i_thr, temp_c)["vx"] - want
+
+        if miss(1.0) > 0:
+            raise ValueError(f"stage {k + 1}: one M1 unit already gives more than {want:.4f} V")
+        if miss(N_MAX) < 0:
+            raise ValueError(f"stage {k + 1}: {N_MAX} M1 units give less than {want:.4f} V")
+        n_real = brentq(miss, 1.0, N_MAX, xtol=1e-6)
+        n_k = max(1, round(n_real))
+        st = solve_stage(table, n_k, p_parallel, i_top, i_thr, temp_c)
+        up = solve_stage(table, n_k + 1, p_parallel, i_top, i_thr, temp_c)
+        st.update({"stage": k + 1, "i": i_top, "i_thr": i_thr, "n_real": n_real,
+                   "dvx_dn": up["vx"] - st["vx"],
+                   # all currents of the stage scaled together: d(VX)/d ln I
+                   "dvx_dlni": st["n"] * scm_dvx_dlni(st["alpha"], st["i_f2"], temp_c)})
+        stages.append(st)
+        done += st["vx"]
+    return {"i_e": i_e, "veb": veb, "veb_slope": slope, "sum_vx_target": target,
+            "sum_vx": done, "vref": veb + done, "stages": stages, "p": p_parallel}
+
+
+def check_stages(result, corner="tt", temp_c=27.0):
+    """Simulate each sized stage alone (bulk = M1 source = 0, its real i_k and through
+    current) with a fresh extraction in the same run; returns (table, checks)."""
+    from . import isq
+    specs = [(s["n_series"], s["p"], s["i"], s["i_thr"]) for s in result["stages"]]
+    return isq.extract_source(corner, temp_c, specs)
+
+
+def report(r, checks=None):
+    out = [f"pnp emitter current {r['i_e'] * 1e9:.1f} nA: V_EB = {r['veb']:.4f} V, "
+           f"dV_EB/dT = {r['veb_slope'] * 1e3:.3f} mV/K (bias ~ T^0.7)",
+           f"target sum VX = {r['sum_vx_target']:.4f} V at 27 C; units nfet W{spice.UNIT_W:g} "
+           f"L{spice.UNIT_L:g}, M2 = P = {r['p']} parallel, M1 = N series",
+           "stage  N  (real)  P  I/nA  Ithr/nA  V_GB/V   i_f2    alpha    n_s     F    VX/mV"
+           "  dVX/dN/mV  dVX/dlnI/mV" + ("  VX ngspice/mV" if checks else "")]
+    for j, s in enumerate(r["stages"]):
+        line = (f"{s['stage']:5d} {s['n_series']:3d} {s['n_real']:6.2f} {s['p']:3d} {s['i'] * 1e9:5.1f} "
+                f"{s['i_thr'] * 1e9:7.1f} {s['vg']:8.4f} {s['i_f2']:7.4f} {s['alpha']:8.2f} "
+                f"{s['n']:6.3f} {s['F']:6.3f} {s['vx'] * 1e3:7.2f} {s['dvx_dn'] * 1e3:9.2f} "
+                f"{s['dvx_dlni'] * 1e3:11.2f}")
+        if checks:
+            line += f" {checks[j]['vx'] * 1e3:12.2f}"
+        out.append(line)
+    out.append(f"sum VX = {r['sum_vx']:.4f} V (ACM); VREF = V_EB + sum VX = {r['vref']:.4f} V")
+    if checks:
+        sim = sum(c["vx"] for c in checks)
+        out.append(f"stages simulated alone (ngspice, same currents, bulk = M1 source): "
+                   f"sum VX = {sim:.4f} V, VREF = {r['veb'] + sim:.4f} V with the ACM V_EB")
+    return "\n".join(out)
 
 
 def main(argv=None):
@@ -78,31 +161,30 @@ def main(argv=None):
     ap.add_argument("--i0", type=float, default=10e-9, help="leg unit current, A")
     ap.add_argument("--legs", type=float, nargs=4, default=[1, 1, 1, 1], help="leg ratios i1..i4")
     ap.add_argument("--iq", type=float, default=0.0, help="direct pnp leg, A")
-    ap.add_argument("--isq-m2", type=float, help="I_SQ of the M2 unit (W2/L2), A; else extracted")
-    ap.add_argument("--isq-m1", type=float, help="I_SQ of the M1 unit (M1W/20), A; else extracted")
-    ap.add_argument("--m2", type=float, nargs=3, default=[2.0, 8.0, 4], metavar=("W", "L", "N"))
-    ap.add_argument("--m1w", type=float, default=1.0)
+    ap.add_argument("--p", type=int, default=4, help="parallel units of every M2")
+    ap.add_argument("--sum-vx", type=float, help="target sum VX, V (else from the pnp card)")
+    ap.add_argument("--isq", type=float, help="constant I_SQ, A (with --n): no extraction")
+    ap.add_argument("--n", type=float, help="constant source slope factor n_s (with --isq)")
+    ap.add_argument("--no-check", action="store_true", help="do not simulate the sized stages")
     a = ap.parse_args(argv)
-    m2 = (a.m2[0], a.m2[1], int(a.m2[2]))
-    if a.isq_m2 is None or a.isq_m1 is None:
-        from . import isq
-        e2 = isq.extract("nmos", m2[0], m2[1])
-        e1 = isq.extract("nmos", a.m1w, LMAX)
-        a.isq_m2 = a.isq_m2 or e2["isq"]
-        a.isq_m1 = a.isq_m1 or e1["isq"]
-        print(f"extracted (ngspice, tt, 27 C): I_SQ(W{m2[0]}/L{m2[1]}) = {e2['isq']*1e9:.1f} nA, "
-              f"n = {e2['n']:.3f}; I_SQ(W{a.m1w}/L{LMAX}) = {e1['isq']*1e9:.1f} nA, n = {e1['n']:.3f}")
-    r = size_stack(a.isq_m2, a.isq_m1, a.i0, tuple(a.legs), a.iq, m2, a.m1w)
-    print(f"pnp emitter current {r['i_e_na']:.1f} nA: V_EB = {r['veb_v']:.4f} V, "
-          f"slope {r['veb_slope_mv_k']:.3f} mV/K (bias ~ T^0.7)")
-    print(f"target sum VX = {r['sum_vx_target_v']:.4f} V at 27 C, F = {r['f_target']:.3f} per stage")
-    print("stage  I/nA  Ithr/nA  i_f2    i_f1   alpha     F     VX/mV  dVX/dlnI/mV  M1 (n x W/L)      M2 (n x W/L)")
-    for s in r["stages"]:
-        print(f"{s['stage']:5d} {s['i_na']:5.1f} {s['i_thr_na']:8.1f} {s['i_f2']:6.4f} {s['i_f1']:6.3f} "
-              f"{s['alpha']:7.2f} {s['F']:6.3f} {s['vx_mv']:8.2f} {s['dvx_dlni_mv']:9.2f}    "
-              f"{s['m1'][0]} x {s['m1'][1]}/{s['m1'][2]:<8} {s['m2'][0]} x {s['m2'][1]}/{s['m2'][2]}")
-    print(f"sum VX = {r['sum_vx_v']:.4f} V; VREF (ACM) = {r['vref_v']:.4f} V; "
-          f"dVREF/dln(I0) = {r['dvref_dlni0_mv']:.1f} mV")
+    if (a.isq is None) != (a.n is None):
+        ap.error("--isq and --n go together")
+    from . import isq
+    if a.isq is not None:
+        table = ConstantTable(a.isq, a.n)
+        print(f"given I_SQ = {a.isq * 1e9:.1f} nA, n_s = {a.n:.3f}")
+    else:
+        table, _ = isq.extract_source("tt", 27.0)
+        print(f"extracted source-referenced (ngspice, tt, 27 C, unit W2 L8, bulk 0): V_G "
+              f"{table.vg[0]:.3f}..{table.vg[-1]:.3f} V, fit residual max "
+              f"{table.max_v.max() * 1e3:.2f} mV")
+    r = size_stack(table, a.i0, tuple(a.legs), a.iq, a.p, sum_vx=a.sum_vx)
+    print(f"  at the stages' V_GB: " + "; ".join(
+        f"{s['vg']:.3f} V: I_SQ {s['isq'] * 1e9:.1f} nA, n_s {s['n']:.3f}" for s in r["stages"]))
+    checks = None
+    if not a.no_check:
+        _, checks = check_stages(r)
+    print(report(r, checks))
     return 0
 
 
