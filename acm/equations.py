@@ -14,8 +14,8 @@ Q_E = 1.602176634e-19
 def phi_t(temp_c):
     """Thermal voltage in volts at temp_c degrees Celsius."""
     t = float(temp_c) + 273.15
-    if not t > 0:
-        raise ValueError(f"temperature {temp_c} C is below absolute zero")
+    if not (math.isfinite(t) and t > 0):
+        raise ValueError(f"temperature must be finite and above absolute zero, got {temp_c!r} C")
     return K_B * t / Q_E
 
 
@@ -87,30 +87,23 @@ def scm_alpha(s1, s2, i_through, i_top):
     return 1.0 + (s2 / s1) * (1.0 + i_through / i_top)
 
 
-def scm_vx(temp_c, s1, s2, i_top, i_through, isq):
-    """Middle-node voltage in volts of one SCM stage at temp_c.
+def scm_vx(temp_c, s1, s2, i_top, i_through, isq, n_s=1.0):
+    """Middle-node voltage in volts of one SCM stage at temp_c: n_s*phi_t*F(alpha, i_f2).
 
-    isq: specific current per square (A) of the stage's device type at temp_c.
+    isq: specific current per square (A) of the stage's device type at temp_c; n_s: slope
+    factor of the source term (1 in the ACM; the kit's BSIM4 cards need ~1.49, see isq.py).
     """
-    isq = float(isq)
-    if not (math.isfinite(isq) and isq > 0):
-        raise ValueError(f"isq must be positive, got {isq!r}")
-    i_f2 = i_top / (isq * s2)
-    return phi_t(temp_c) * scm_f(scm_alpha(s1, s2, i_through, i_top), i_f2)
+    isq, n_s = float(isq), float(n_s)
+    if not (math.isfinite(isq) and isq > 0 and math.isfinite(n_s) and n_s > 0):
+        raise ValueError(f"isq and n_s must be positive, got {isq!r}, {n_s!r}")
+    i_f2 = float(i_top) / (isq * s2)
+    return n_s * phi_t(temp_c) * scm_f(scm_alpha(s1, s2, i_through, i_top), i_f2)
 
 
-def scm_dvx_dlni(alpha, i_f2, temp_c):
-    """dVX/d ln(I), volts, when every current of the stage scales together."""
+def scm_dvx_dlni(alpha, i_f2, temp_c, n_s=1.0):
+    """dVX/d ln(I), volts, when every current of the stage scales together:
+    d uicm(i)/d ln(i) = (sqrt(1 + i) + 1)/2, so dF/d ln(i_f2) = (sqrt(1 + alpha*i) - sqrt(1 + i))/2.
+    On the kit's cards ngspice gives about twice this (stage N = 4, P = 4 at 10 nA: 15.5 mV
+    against 7.9 mV with n_s = 1.49)."""
     a, i = float(alpha), _check_level(i_f2)
-    return phi_t(temp_c) * (math.sqrt(1 + a * i) - math.sqrt(1 + i)) / 2.0
-
-
-def scm_df_dalpha(alpha, i_f2):
-    """dF/d(alpha) = i_f2 * uicm'(alpha*i_f2) = i_f2 / (2*(sqrt(1 + alpha*i_f2) - 1))."""
-    a, i = float(alpha), _check_level(i_f2)
-    return i / (2.0 * (math.sqrt(1.0 + a * i) - 1.0))
-
-
-def vectorised(fn):
-    """numpy-vectorised form of a scalar function of this module."""
-    return np.vectorize(fn, otypes=[float])
+    return n_s * phi_t(temp_c) * (math.sqrt(1 + a * i) - math.sqrt(1 + i)) / 2.0

@@ -1,30 +1,26 @@
-"""Specific current per square I_SQ and slope factor n of the kit's g5v0d10v5 devices.
+"""Specific current per square I_SQ and slope factor of the unit nfet W2 L8, from the kit's
+models with ngspice. Hand-written. Both fits return a dict with the two numbers the SCM
+equation VX = n_s*phi_t*F(alpha, i_f2) needs: 'isq' and 'n_s'.
 
-Hand-written. Two extractions, both on the kit's models with ngspice.
+Source-referenced (extract_source, used for the SCM). The unit device, bulk at 0 and drain on
+its gate (saturated, as M2 of a stage), is swept in V_S at a grid of fixed V_G. ACM in
+saturation, with the source term scaled by a fitted slope factor n_s:
 
-Source-referenced (extract_source, used by the SCM sizing): the unit nfet W2 L8 with its bulk
-at 0 and its drain on its gate (saturated, as M2 of a stage) is swept in V_S at a grid of fixed
-V_G. At each V_G the curve of one pinch-off voltage
+    I_D = I_SQ * S * i_f,    (V_P(V_G) - V_S) / (n_s * phi_t) = uicm(i_f)
 
-    I_D = I_SQ * S * i_f,    (V_P - V_S) / (n_s * phi_t) = uicm(i_f)
+One I_SQ and one n_s are fitted to every curve at once, each curve with its own V_P, in volts
+of V_S over I_D/S = 1 nA .. 1 uA (i_f about 0.002 .. 2: M2 sits at i_f2 ~ 0.02, M1's forward
+level alpha*i_f2 at ~ 1). This is the relation an SCM stage lives on: M1 (source at bulk)
+and M2 (source at VX) share V_G, hence V_P, and VX = n_s*phi_t*(uicm(alpha*i_f2) - uicm(i_f2)).
+On these BSIM4 cards n_s is 1.50 / 1.49 / 1.45 at 0 / 27 / 70 C, not the ACM's ideal 1.
 
-is fitted, in volts, over I_D/S = 1 nA .. 10 uA (i_f about 0.003 .. 30). This is the relation
-an SCM stage lives on: M1 (source at bulk) and M2 (source at VX) share V_G and V_P, so
-VX = n_s*phi_t*(uicm(alpha*i_f2) - uicm(i_f2)). On these BSIM4 cards the source slope factor
-n_s is 1.35..1.47, not the ideal 1 of the ACM's V_S term: it is kept as a fitted parameter
-(with n_s = 1 the fit misses by 20 mV rms). I_SQ, V_P and n_s are tabulated against V_G.
-
-Gate-referenced (extract, kept for the record, not for the SCM): a diode-connected device (gate = drain, source = bulk = 0) is swept in ngspice
-with the kit's models, and the ACM current
-    I_D = I_S * (i_f - i_r),  (V_P - V_S,D)/phi_t = uicm(i_f,r),  V_P = (V_G - VT0)/n,
-    I_S = I_SQ * W/L
-is fitted to ln(I_D) over I_D/(W/L) = 1 nA .. 3 uA, which spans the inversion levels used in
-this design (about 0.003 to 10). One run takes a few seconds.
+Gate-referenced (extract_gate, kept to show why it is not used). The diode-connected device
+(source = bulk = 0) is swept in V_G and the ACM current with V_P = (V_G - VT0)/n,
+I_D = I_SQ*S*(i_f - i_r), (V_P - V_S,D)/phi_t = uicm(i_f,r), is fitted to ln I_D over
+I_D/S = 1 nA .. 3 uA. It fixes the gate slope n, not the source slope: for the SCM it implies
+n_s = 1 and predicts VX a third low (stage N = 4, P = 4, 10 nA: 109 mV, ngspice 163.8 mV).
 """
 import math
-import os
-import subprocess
-import tempfile
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -32,85 +28,9 @@ from scipy.optimize import least_squares
 from . import spice
 from .equations import level, phi_t, uicm_array
 
-LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
-DEVICES = {"nmos": "sky130_fd_pr__nfet_g5v0d10v5", "pmos": "sky130_fd_pr__pfet_g5v0d10v5"}
-
-
-def deck(kind, w, l, corner, temp_c, pdk_root):
-    model = DEVICES[kind]
-    sign = 1 if kind == "nmos" else -1
-    lines = [
-        f"* ACM extraction: diode-connected {model} W={w} L={l}",
-        f".lib {os.path.join(pdk_root, LIB)} {corner}",
-        f".option temp={temp_c}",
-        "vg g 0 0",
-        "va g d 0",
-        f"xm d g 0 0 {model} W={w} L={l} ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}",
-        ".control",
-        "set num_threads=1",
-        f"dc vg 0 {sign*2.5} {sign*0.005}",
-        "let id = abs(i(va))",
-        "wrdata sweep.txt id",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def sweep(kind, w, l, corner="tt", temp_c=27, pdk_root=None):
-    """Run ngspice; return (|V_G|, |I_D|) arrays."""
-    if kind not in DEVICES:
-        raise ValueError(f"kind must be one of {sorted(DEVICES)}, got {kind!r}")
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    with tempfile.TemporaryDirectory(prefix="acm_isq_") as d:
-        with open(os.path.join(d, "x.sp"), "w") as f:
-            f.write(deck(kind, w, l, corner, temp_c, pdk_root))
-        r = subprocess.run(["ngspice", "-b", "x.sp"], cwd=d, capture_output=True, text=True,
-                           timeout=600)
-        out = os.path.join(d, "sweep.txt")
-        if r.returncode != 0 or not os.path.exists(out):
-            raise RuntimeError(f"ngspice failed ({r.returncode}):\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
-        data = np.loadtxt(out)
-    return np.abs(data[:, 0]), np.abs(data[:, 1])
-
-
-def acm_current(vg, isq, n, vt0, s, temp_c):
-    vt = phi_t(temp_c)
-    vp = (vg - vt0) / n
-    i_f = np.array([level(v / vt) for v in vp])
-    i_r = np.array([level((p - g) / vt) for p, g in zip(vp, vg)])
-    return isq * s * (i_f - i_r)
-
-
-def fit(vg, idd, w, l, temp_c, lo=1e-9, hi=3e-6):
-    """Least-squares fit of (I_SQ, n, VT0) on ln I_D over I_D/S in [lo, hi]."""
-    s = w / l
-    sel = (idd / s > lo) & (idd / s < hi)
-    if sel.sum() < 10:
-        raise ValueError("too few points in the fit window")
-    x, y = vg[sel], np.log(idd[sel])
-
-    def res(p):
-        isq, n, vt0 = math.exp(p[0]), p[1], p[2]
-        return np.log(acm_current(x, isq, n, vt0, s, temp_c)) - y
-
-    p = least_squares(res, [math.log(1e-7), 1.5, 0.8], bounds=([-30, 1.0, 0.0], [-5, 4.0, 2.0])).x
-    r = res(p)
-    return {"isq": math.exp(p[0]), "n": p[1], "vt0": p[2], "rms_log_err": float(np.sqrt(np.mean(r * r)))}
-
-
-def extract(kind, w, l, corner="tt", temp_c=27, pdk_root=None):
-    vg, idd = sweep(kind, w, l, corner, temp_c, pdk_root)
-    res = fit(vg, idd, w, l, temp_c)
-    res.update({"kind": kind, "w": w, "l": l, "corner": corner, "temp_c": temp_c})
-    return res
-
-
-# --- source-referenced extraction -------------------------------------------------------
-
-VG_GRID = (0.80, 1.30, 0.025)     # V_G of the stages lies at 0.9..1.1 V (10 nA, W2 L8 units)
-VS_MAX, VS_STEP = 1.0, 0.005      # 201 source points a gate voltage
-FIT_LO, FIT_HI = 1e-9, 1e-5       # I_D/S window of the fit, A
+VG_GRID = (0.80, 1.00, 0.025)     # stage gates at 10 nA: 0.81..0.91 V above bulk over 0..70 C
+VS_MAX, VS_STEP = 0.60, 0.005     # 121 source points a gate voltage
+FIT_LO, FIT_HI = 1e-9, 1e-6       # I_D/S window of the source fit, A
 
 
 def source_lines(vg_grid=VG_GRID):
@@ -126,92 +46,104 @@ def source_lines(vg_grid=VG_GRID):
     return net, ctl, n_vg * n_vs
 
 
-def fit_source(vs, idd, s, temp_c, lo=FIT_LO, hi=FIT_HI):
-    """Fit (I_SQ, V_P, n_s) of one fixed-V_G curve; residual in V_S, volts."""
-    vs, idd = np.asarray(vs, float), np.asarray(idd, float)
-    if vs.shape != idd.shape or not (np.all(np.isfinite(vs)) and np.all(np.isfinite(idd))):
-        raise ValueError("source sweep: V_S and I_D must be finite arrays of one length")
-    sel = (idd / s > lo) & (idd / s < hi)
-    if sel.sum() < 10:
-        raise ValueError(f"too few points ({sel.sum()}) in the fit window")
-    x, y = vs[sel], idd[sel]
+def fit_source(vs, idd, vg, temp_c, s=spice.UNIT_S, lo=FIT_LO, hi=FIT_HI):
+    """Fit (I_SQ, n_s) shared by all fixed-V_G curves, V_P per curve; residual in V_S, volts."""
+    vs, idd, vg = (np.asarray(x, float) for x in (vs, idd, vg))
+    if not (vs.shape == idd.shape == vg.shape and vs.ndim == 1):
+        raise ValueError("source sweep: V_S, I_D and V_G must be arrays of one length")
+    if not (np.all(np.isfinite(vs)) and np.all(np.isfinite(idd)) and np.all(np.isfinite(vg))):
+        raise ValueError("source sweep holds a non-finite number")
+    grid = np.unique(np.round(vg, 6))
+    sel = [(np.round(vg, 6) == g) & (idd / s > lo) & (idd / s < hi) for g in grid]
+    keep = [k for k, m in enumerate(sel) if m.sum() >= 10]
+    if len(keep) < 3:
+        raise ValueError("source fit needs three gate voltages with 10 points or more in the window")
+    grid, sel = grid[keep], [sel[k] for k in keep]
     vt = phi_t(temp_c)
 
-    def res(p):
-        return p[1] - p[2] * vt * uicm_array(y / (math.exp(p[0]) * s)) - x
+    def res(p):  # p = ln I_SQ, n_s, V_P of each curve
+        isq, n_s = math.exp(p[0]), p[1]
+        return np.concatenate([p[2 + j] - n_s * vt * uicm_array(idd[m] / (isq * s)) - vs[m]
+                               for j, m in enumerate(sel)])
 
-    p = least_squares(res, [math.log(1e-7), 0.1, 1.3],
-                      bounds=([math.log(1e-10), -1.0, 0.8], [math.log(1e-4), 1.5, 3.0])).x
+    p0 = [math.log(3e-7), 1.3] + [0.0] * len(grid)
+    p = least_squares(res, p0, bounds=([math.log(1e-10), 0.8] + [-2.0] * len(grid),
+                                       [math.log(1e-4), 3.0] + [2.0] * len(grid))).x
     r = res(p)
-    return {"isq": math.exp(p[0]), "vp": float(p[1]), "n": float(p[2]),
-            "rms_v": float(np.sqrt(np.mean(r * r))), "max_v": float(np.max(np.abs(r))),
-            "points": int(sel.sum())}
+    return {"kind": "source", "isq": math.exp(p[0]), "n_s": float(p[1]), "vg": grid,
+            "vp": np.array(p[2:]), "rms_v": float(np.sqrt(np.mean(r * r))),
+            "max_v": float(np.max(np.abs(r))), "points": int(r.size), "temp_c": float(temp_c)}
 
 
-class SourceTable:
-    """I_SQ, V_P and n_s of the unit device against V_G (bulk-referenced), from fit_source."""
-
-    def __init__(self, vg, fits, temp_c, corner="tt"):
-        order = np.argsort(vg)
-        self.vg = np.asarray(vg, float)[order]
-        fits = [fits[i] for i in order]
-        if len(self.vg) < 3:
-            raise ValueError("a source table needs three gate voltages or more")
-        self.isq = np.array([f["isq"] for f in fits])
-        self.vp = np.array([f["vp"] for f in fits])
-        self.n = np.array([f["n"] for f in fits])
-        self.rms_v = np.array([f["rms_v"] for f in fits])
-        self.max_v = np.array([f["max_v"] for f in fits])
-        self.temp_c, self.corner = float(temp_c), corner
-
-    def at(self, vg):
-        """(I_SQ, V_P, n_s) at V_G, linear in V_G (log-linear for I_SQ), inside the grid only."""
-        vg = float(vg)
-        if not (self.vg[0] <= vg <= self.vg[-1]):
-            raise ValueError(f"V_G = {vg!r} V is outside the extracted {self.vg[0]}..{self.vg[-1]} V")
-        return (float(np.exp(np.interp(vg, self.vg, np.log(self.isq)))),
-                float(np.interp(vg, self.vg, self.vp)), float(np.interp(vg, self.vg, self.n)))
-
-
-def table_from_sweep(data, temp_c, corner="tt", s=spice.UNIT_W / spice.UNIT_L):
-    """SourceTable from the wrdata array (columns V_S, I_D, V_S, V_G) of source_lines()."""
-    data = np.asarray(data, float)
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise RuntimeError("source sweep output must have 4 columns")
-    vs, idd, vg = data[:, 0], data[:, 1], np.round(data[:, 3], 6)
-    grid = np.unique(vg)
-    fits = [fit_source(vs[vg == g], idd[vg == g], s, temp_c) for g in grid]
-    return SourceTable(grid, fits, temp_c, corner)
-
-
-def extract_source(corner="tt", temp_c=27.0, stages=(), root=None):
-    """Run the source sweep (and, in the same deck, the op of one-stage checks).
+def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True):
+    """Run the source sweep and, in the same deck, the op of one-stage checks.
 
     stages: (N, P, i_top, i_through) tuples; each becomes one SCM stage of unit devices with
     bulk = M1 source = 0, i_top into its gate, i_through into its middle node.
-    Returns (SourceTable, [{'vx': V, 'vg': V} for each stage]).
+    Returns (fit, [{'vx': V, 'vg': V, 'isat0': A} for each stage]); isat0 is the current of one
+    unit at the stage's V_G, saturated, source at bulk (M1's forward current per unit, DIBL
+    aside); fit is None with sweep=False (op only).
     """
-    net, ctl, npts = source_lines()
-    lines = ["* ACM: source-referenced sweep of the unit nfet W2 L8, bulk 0, drain = gate"]
-    lines += spice.header(corner, temp_c, root) + net
+    lines = ["* ACM: source-referenced sweep of the unit nfet W2 L8 (bulk 0, drain = gate), SCM stages"]
+    lines += spice.header(corner, temp_c, root)
     op = []
-    for k, st in enumerate(stages):
-        n, p, i_top, i_thr = st
-        for name, v in (("i_top", i_top), ("i_through", i_thr)):
-            if not (math.isfinite(float(v)) and float(v) >= 0) or (name == "i_top" and v <= 0):
-                raise ValueError(f"stage {k}: {name} must be positive, got {v!r}")
+    for k, (n, p, i_top, i_thr) in enumerate(stages):
+        if not (math.isfinite(i_top) and i_top > 0 and math.isfinite(i_thr) and i_thr >= 0):
+            raise ValueError(f"stage {k}: i_top must be > 0 and i_through >= 0, got {i_top!r}, {i_thr!r}")
         lines += spice.stage_lines(f"c{k}", f"cg{k}", f"cx{k}", "0", "0", n, p)
-        lines += [f"ict{k} 0 cg{k} {float(i_top):.6e}", f"icx{k} 0 cx{k} {float(i_thr):.6e}"]
-        op += [f'echo "chk{k}_vx = $&v(cx{k})"', f'echo "chk{k}_vg = $&v(cg{k})"']
-    control = [".control", "set num_threads=1"]
-    if stages:
-        control += ["op"] + op
-    control += ctl + [".endc", ".end"]
-    out, files = spice.run("\n".join(lines + control) + "\n", ["src_sweep.txt"])
-    table = table_from_sweep(spice.read_table(files["src_sweep.txt"], 4, npts), temp_c, corner)
-    checks = []
-    if stages:
-        names = [f"chk{k}_{q}" for k in range(len(stages)) for q in ("vx", "vg")]
-        vals = spice.read_values(out, names)
-        checks = [{"vx": vals[f"chk{k}_vx"], "vg": vals[f"chk{k}_vg"]} for k in range(len(stages))]
-    return table, checks
+        lines += [f"ict{k} 0 cg{k} {float(i_top):.6e}", f"icx{k} 0 cx{k} {float(i_thr):.6e}",
+                  # probe: one unit at the stage's V_G, saturated (drain = gate), source at bulk
+                  f"ep{k} pg{k} 0 cg{k} 0 1", f"vp{k} pg{k} pd{k} 0",
+                  spice.nfet(f"mp{k}", f"pd{k}", f"pg{k}", "0", "0")]
+        op += [f'echo "chk{k}_vx = $&v(cx{k})"', f'echo "chk{k}_vg = $&v(cg{k})"',
+               f'echo "chk{k}_isat0 = $&i(vp{k})"']
+    if not (sweep or stages):
+        raise ValueError("nothing to run: no sweep and no stage")
+    net, ctl, npts = source_lines() if sweep else ([], [], 0)
+    control = [".control", "set num_threads=1"] + (["op"] + op if stages else []) + ctl
+    out, files = spice.run("\n".join(lines + net + control + [".endc", ".end"]) + "\n",
+                           ["src_sweep.txt"] if sweep else [])
+    fit = None
+    if sweep:
+        data = spice.read_table(files["src_sweep.txt"], 4, npts)  # columns V_S, I_D, V_S, V_G
+        fit = fit_source(data[:, 0], data[:, 1], data[:, 3], temp_c)
+        fit["corner"] = corner
+    q = ("vx", "vg", "isat0")
+    vals = spice.read_values(out, [f"chk{k}_{x}" for k in range(len(stages)) for x in q])
+    return fit, [{x: vals[f"chk{k}_{x}"] for x in q} for k in range(len(stages))]
+
+
+# --- gate-referenced extraction (not used for the SCM) --------------------------------------
+
+def fit_gate(vg, idd, temp_c, s=spice.UNIT_S, lo=1e-9, hi=3e-6):
+    """Fit (I_SQ, n, VT0) of the diode-connected device on ln I_D over I_D/S in [lo, hi]."""
+    vg, idd = np.asarray(vg, float), np.asarray(idd, float)
+    sel = (idd / s > lo) & (idd / s < hi)
+    if sel.sum() < 10:
+        raise ValueError("too few points in the gate fit window")
+    x, y, vt = vg[sel], np.log(idd[sel]), phi_t(temp_c)
+
+    def res(p):
+        isq, n, vt0 = math.exp(p[0]), p[1], p[2]
+        i_f = [level((v - vt0) / n / vt) for v in x]
+        i_r = [level(((v - vt0) / n - v) / vt) for v in x]   # drain at the gate
+        return np.log(isq * s * (np.array(i_f) - np.array(i_r))) - y
+
+    p = least_squares(res, [math.log(1e-7), 1.5, 0.8], bounds=([-30, 1.0, 0.0], [-5, 4.0, 2.0])).x
+    r = res(p)
+    return {"kind": "gate", "isq": math.exp(p[0]), "n_s": 1.0, "n": float(p[1]), "vt0": float(p[2]),
+            "rms_ln": float(np.sqrt(np.mean(r * r))), "points": int(r.size), "temp_c": float(temp_c)}
+
+
+def extract_gate(corner="tt", temp_c=27.0, root=None):
+    """Sweep the diode-connected unit device in V_G (0..2 V) and fit it; returns the fit."""
+    lines = ["* ACM: gate-referenced sweep of the diode-connected unit nfet W2 L8"]
+    lines += spice.header(corner, temp_c, root)
+    lines += ["vg g 0 0", "va g d 0", spice.nfet("m", "d", "g", "0", "0"),
+              ".control", "set num_threads=1", "dc vg 0 2.0 0.005",
+              "let id = abs(i(va))", "wrdata gate_sweep.txt id", ".endc", ".end"]
+    _, files = spice.run("\n".join(lines) + "\n", ["gate_sweep.txt"])
+    data = spice.read_table(files["gate_sweep.txt"], 2, 401)
+    fit = fit_gate(data[:, 0], data[:, 1], temp_c)
+    fit["corner"] = corner
+    return fit

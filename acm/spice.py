@@ -17,6 +17,7 @@ import numpy as np
 LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT_W, UNIT_L = 2.0, 8.0      # the one unit device of every SCM stage, um
+UNIT_S = UNIT_W / UNIT_L       # its aspect ratio
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 

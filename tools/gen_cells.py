@@ -14,12 +14,12 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
 PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 PNP = "sky130_fd_pr/pnp_05v5.sym"
-DIODE = "sky130_fd_pr/diode.sym"
+CAPA = "devices/capa.sym"
 
-# Pin offsets of the kit's symbols (unrotated): MOS D G S B; pnp E B C; diode anode, cathode.
+# Pin offsets of the symbols (unrotated): MOS D G S B; pnp E B C; capacitor p (top), m.
 MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PNP_PINS = {"e": (20, -30), "b": (-20, 0), "c": (20, 30)}
-DIODE_PINS = {"a": (0, 30), "c": (0, -30)}
+CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
 
 
 class Sheet:
@@ -57,9 +57,9 @@ class Sheet:
             self.label(nets[pin], x + dx, y + dy)
         self.text(note, x + 40, y - 10, 0.15)
 
-    def diode(self, name, x, y, model, area, perim, nets, note):
-        self.out.append(f"C {{{DIODE}}} {x} {y} 0 0 {{name={name}\nmodel={model}\narea={area}\nperim={perim}\n}}")
-        for pin, (dx, dy) in DIODE_PINS.items():
+    def cap(self, name, x, y, value, nets, note):
+        self.out.append(f"C {{{CAPA}}} {x} {y} 0 0 {{name={name}\nvalue={value}\nm=1\n}}")
+        for pin, (dx, dy) in CAPA_PINS.items():
             self.label(nets[pin], x + dx, y + dy)
         self.text(note, x + 30, y - 10, 0.15)
 
@@ -130,7 +130,10 @@ def scm():
         "VX_k = x_k - s_k = phi_t*F(alpha_k, i_f2k) (ACM), alpha_k = 1 + (S2/S1k)*(1 + sum of the legs above / i_k).",
         "Each stage sits in its own p-well (bulk = s_k) over one deep n-well tied to vbat (architecture.md,",
         "'Headroom': with bulks at vss the top gate would need 2.6 V). The p-well/deep-n-well junction of each",
-        "stage is drawn as the kit's pw2dn diode with an estimated area (about 40 um2 per unit + 60 um2 of taps).",
+        "stage is an estimated capacitor CW_k from vbat (about 40 um2 per unit + 60 um2 of taps, at the kit's",
+        "pw2dn card: cj 0.38 fF/um2 and cjsw 0.37 fF/um at 0 V bias, the largest value it reaches). The kit's",
+        "pw2dn diode itself stops ngspice's transient at the VBAT ramp (doc/failures.md); its leakage,",
+        "about 10 fA, is 1e-6 of a leg and is left out. Remove CW_k once the core is drawn and extracted.",
     ])
     for i, p in enumerate(["vbat", "i1", "i2", "i3", "i4", "bot", "vptat"]):
         sh.port("iopin" if p in ("vbat", "bot") else ("ipin" if p.startswith("i") else "opin"), p, -300, -300 + 40 * i)
@@ -150,8 +153,9 @@ def scm():
         units = SCM_P + SCM_N[k]
         area = 40 * units + 60
         perim = round(4 * area ** 0.5, 1)
-        sh.diode(f"DW{k + 1}", x + 300, 100, "model__parasitic__diode_pw2dn", area, perim, {"a": s, "c": "vbat"},
-                 f"p-well of stage {k + 1} to deep n-well: {units} units, estimated {area} um2, {perim} um")
+        cw = round(0.38 * area + 0.37 * perim)
+        sh.cap(f"CW{k + 1}", x + 300, 100, f"{cw}f", {"p": "vbat", "m": s},
+               f"p-well of stage {k + 1} to deep n-well, estimated: {units} units, {area} um2, {perim} um: {cw} fF")
     return sh
 
 

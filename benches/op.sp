@@ -1,0 +1,36 @@
+* op: quotaref operating point (architecture.md, "Benches"). Hand-written.
+* VBAT rises from 0 to {vdd} in 10 us through 10 ohm; the core (spice/qr_core.spice) drives
+* the buffer, whose output carries the kit's 20 pF MIM capacitor. The operating point is taken
+* from the transient (a self-biased generator has a zero-current solution; toolnotes.md), as
+* averages over the last 0.5 ms of 5 ms: vref_v, idd_na (current from the supply) and i0_na
+* (the buffer's bias leg, a unit copy of the generator's current, through the ammeter vmib).
+* A generator below half of its nominal 10 nA prints no figures (signoff fails the run) and a
+* note saying why (design review R4).
+.include ../spice/qr_core.spice
+
+vsup vs 0 pwl(0 0 10u {vdd})
+rsrc vs vbat 10
+xcore vbat 0 vptat ibm qr_core
+vmib ibm ib 0
+xbuf vbat 0 vptat vref vref ib qr_buf
+xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.control
+set num_threads=1
+save v(vref) i(vsup) i(vmib)
+tran 5u 5m
+meas tran vref_avg avg v(vref) from=4.5m to=5m
+meas tran isup_avg avg i(vsup) from=4.5m to=5m
+meas tran i0_avg avg i(vmib) from=4.5m to=5m
+let i0_na = i0_avg*1e9
+let idd_na = -isup_avg*1e9
+let vref_v = vref_avg
+echo "i0_na = $&i0_na"
+if i0_na > 5
+  echo "vref_v = $&vref_v"
+  echo "idd_na = $&idd_na"
+else
+  echo "note: generator current $&i0_na nA is below half of nominal: no figures"
+end
+.endc
+.end

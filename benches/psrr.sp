@@ -1,0 +1,33 @@
+* psrr: supply rejection of VREF at 100 Hz with a 20 pF load (architecture.md, "Benches").
+* Hand-written. AC of 1 V on the supply source (10 ohm source resistance) at {vdd}; the core
+* drives the buffer, whose output carries the kit's 20 pF MIM capacitor.
+*   psrr_100hz_db = -20 log10 |v(vref) / v(vs)| at 100 Hz
+* The live state is selected with .nodeset (spice/nodeset.inc); i0_na (the buffer's bias leg,
+* from the operating point) is printed, and below half of its nominal 10 nA no psrr_100hz_db
+* is printed, so that signoff fails the run (design review R4).
+.include ../spice/qr_core.spice
+.include ../spice/nodeset.inc
+
+vsup vs 0 dc {vdd} ac 1
+rsrc vs vbat 10
+xcore vbat 0 vptat ibm qr_core
+vmib ibm ib 0
+xbuf vbat 0 vptat vref vref ib qr_buf
+xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.control
+set num_threads=1
+op
+let i0_na = i(vmib) * 1e9
+echo "i0_na = $&i0_na"
+echo "vref_v = $&v(vref)"
+ac dec 10 1 1e5
+meas ac g100 find vdb(vref) at=100
+let psrr_100hz_db = -g100
+if op1.i0_na > 5
+  echo "psrr_100hz_db = $&psrr_100hz_db"
+else
+  echo "note: generator current $&op1.i0_na nA is below half of nominal: no figure"
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+* tc: temperature coefficient of VREF by the box method, 0..70 C (architecture.md, "Benches").
+* Hand-written. DC sweep of temperature at the corner's supply {vdd} (through 10 ohm); the core
+* drives the buffer, whose output carries the kit's 20 pF MIM capacitor.
+*   tc_ppm = (max VREF - min VREF) / (mean VREF * 70 K) * 1e6, over 0..70 C in 2.5 K steps
+* The live state of the self-biased generator is selected with .nodeset (spice/nodeset.inc);
+* i0_na (the buffer's bias leg, a unit copy of the generator's current) is printed as its
+* smallest value over the sweep, and below half of its nominal 10 nA no tc_ppm is printed, so
+* that signoff fails the run (design review R4).
+.include ../spice/qr_core.spice
+.include ../spice/nodeset.inc
+
+vsup vs 0 {vdd}
+rsrc vs vbat 10
+xcore vbat 0 vptat ibm qr_core
+vmib ibm ib 0
+xbuf vbat 0 vptat vref vref ib qr_buf
+xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.control
+set num_threads=1
+save v(vref) i(vmib)
+dc temp 0 70 2.5
+let vmax = maximum(v(vref))
+let vmin = minimum(v(vref))
+let vavg = mean(v(vref))
+let tc_ppm = (vmax - vmin) / (vavg * 70) * 1e6
+let i0_na = minimum(i(vmib)) * 1e9
+echo "i0_na = $&i0_na"
+echo "vref_0c_v = $&v(vref)[0]"
+echo "vref_70c_v = $&v(vref)[28]"
+if i0_na > 5
+  echo "tc_ppm = $&tc_ppm"
+else
+  echo "note: generator current $&i0_na nA is below half of nominal: no figure"
+end
+.endc
+.end

@@ -1,0 +1,205 @@
+"""Tests of acm/, the ACM sizing of the SCM PTAT stack. Hand-written.
+
+a. The ACM equations against cases worked by hand (numbers typed in, derivations in comments).
+b. One SCM stage in ngspice at tt, 27 C, with the kit's models, against the ACM prediction
+   (one deck: the extraction sweep plus one op; about 6 s).
+c. Missing or garbled inputs raise.
+Run: cd /work/main && python3 -m pytest -q tests/test_acm.py
+"""
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(REPO))
+from acm import isq, pnp, size, spice  # noqa: E402
+from acm.equations import level, phi_t, scm_alpha, scm_f, scm_vx, uicm  # noqa: E402
+
+T300 = 300.0 - 273.15          # 300 K in C
+PHI_300 = 0.0258520            # k*300/q = 1.380649e-23*300/1.602176634e-19 V
+
+
+# --- a. hand-worked cases ---------------------------------------------------------------
+
+def test_thermal_voltage():
+    assert phi_t(T300) == pytest.approx(PHI_300, rel=1e-5)
+
+
+def test_uicm_hand_values():
+    # uicm(i) = sqrt(1+i) - 2 + ln(sqrt(1+i) - 1):
+    #   i = 3:  2 - 2 + ln 1 = 0;   i = 8:  3 - 2 + ln 2 = 1.693147;   i = 48: 7 - 2 + ln 6 = 6.791759
+    assert uicm(3.0) == pytest.approx(0.0, abs=1e-12)
+    assert uicm(8.0) == pytest.approx(1.693147, abs=1e-6)
+    assert uicm(48.0) == pytest.approx(6.791759, abs=1e-6)
+    for i in (1e-4, 0.03, 3.0, 300.0):
+        assert level(uicm(i)) == pytest.approx(i, rel=1e-9)
+
+
+def test_scm_f_hand_case():
+    # alpha = 16, i_f2 = 3: sqrt(1 + 48) - sqrt(1 + 3) + ln((7 - 1)/(2 - 1)) = 7 - 2 + ln 6
+    #   F = 6.791759; at 300 K VX = 6.791759 * 25.8520 mV = 175.58 mV (ideal ACM, n_s = 1),
+    #   and 263.37 mV with a source slope factor n_s = 1.5.
+    assert scm_f(16.0, 3.0) == pytest.approx(6.791759, abs=1e-6)
+    # the same through the stage: S2/S1 = 15, nothing injected (alpha = 1 + 15), i_top = 30 nA,
+    # I_SQ = 10 nA, S2 = 1: i_f2 = 3
+    assert scm_vx(T300, 1 / 15, 1.0, 30e-9, 0.0, 10e-9) == pytest.approx(0.17558, abs=2e-5)
+    assert scm_vx(T300, 1 / 15, 1.0, 30e-9, 0.0, 10e-9, n_s=1.5) == pytest.approx(0.26337, abs=3e-5)
+    # weak inversion: F -> ln(alpha); alpha = 49, i_f2 = 1e-6: ln 49 = 3.891820
+    assert scm_f(49.0, 1e-6) == pytest.approx(3.891820, abs=1e-4)
+
+
+def test_alpha_of_a_stack_stage():
+    # stage 2 of qr_scm: M2 = 4 parallel W2 L8 (S2 = 1), M1 = 4 series W2 L8 (S1 = 1/16),
+    # leg 10 nA, 20 nA from the two stages above: alpha = 1 + 16*(1 + 20/10) = 49
+    assert scm_alpha(0.25 / 4, 4 * 0.25, 20e-9, 10e-9) == pytest.approx(49.0, rel=1e-12)
+    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 1e-6, "n_s": 1.0}]), 4, 4, 10e-9, 20e-9)
+    assert st["alpha"] == pytest.approx(49.0) and st["i_f2"] == pytest.approx(0.01)
+
+
+def test_stage_is_ptat_with_constant_parameters():
+    # with I_SQ and n_s constant in T and currents ~ T^law matched to I_SQ (law 0: I_SQ
+    # constant), the levels are constant and VX = n_s*phi_t*F is PTAT: dVX/dT = VX/T.
+    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 4.8e-7, "n_s": 1.49}]), 4, 4, 10e-9, 20e-9, law=0.0)
+    assert st["dvx_dt"] == pytest.approx(st["vx"] / 300.15, rel=1e-5)
+
+
+def test_pnp_hand_case():
+    # The kit's card, 50 nA, 27 C (TN = 30 C, T/TN = 0.990104):
+    #   f = EG/phi_t*(T/TN - 1) + XTI*ln(T/TN) = 43.495*(-0.009896) + 5*(-0.009946) = -0.4802
+    #   IS(T) = 7.1517e-18*e^f = 4.425e-18 A, BF(T) = 18.74*0.9901^1.692 = 18.43
+    #   V_EB = NF*phi_t*ln(I_E/(IS*((1 - V/VAR) + 1/BF))) at V ~ 0.6: 1.0009*25.865 mV
+    #          * ln(50e-9/(4.425e-18*(0.8605 + 0.0543))) = 0.60157 V;
+    #   the ISE term then carries ~0.84 nA (1.7 %), which lowers V_EB by ~0.44 mV: 0.6011 V.
+    card = pnp.load_card()
+    assert pnp.veb(50e-9, 27.0, card) == pytest.approx(0.6011, abs=3e-4)
+    # the slope the architecture quotes, about -2.15 mV/K at 50 nA (bias ~T^0.5: -2.139)
+    assert pnp.veb_slope(50e-9, 27.0, card, i_exponent=0.5) == pytest.approx(-2.15e-3, abs=0.03e-3)
+
+
+def test_design_review_figure():
+    # R2: F = 6.25 per stage at 300 K, 50 nA. It applies to the ideal ACM (n_s = 1) under the
+    # PTAT rule sum VX = -T*dV_EB/dT with the plan's bias law (I ~ T^0.5):
+    #   4 stages * 6.25 * 25.852 mV = 0.6463 V = 300 K * 2.154 mV/K.
+    # The card gives -2.139 mV/K there: F = 300.15*2.139e-3/(4*25.865e-3) = 6.21 (0.7 % off).
+    assert 4 * 6.25 * PHI_300 == pytest.approx(0.6463, abs=1e-4)
+    r = size.pnp_target([10e-9] * 4, 10e-9, law=0.5)
+    assert r["ptat"] / (4 * phi_t(27.0)) == pytest.approx(6.25, abs=0.06)
+    # On the kit it does not apply as it stands: the source slope factor n_s ~ 1.49 makes the
+    # F a stage needs 6.25/1.49 = 4.2, and n_s falling with T breaks the PTAT rule (NOTES).
+
+
+# --- b. one SCM stage in ngspice ----------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_stage_against_ngspice():
+    # Stage 2 of the stack: N = 4, P = 4 (unit W2 L8), 10 nA into the gate, 20 nA injected at
+    # x, so 30 nA through M1; bulk = M1 source = 0; tt, 27 C.
+    fit, (chk,) = isq.extract_source("tt", 27.0, stages=[(4, 4, 10e-9, 20e-9)])
+    assert fit["kind"] == "source" and fit["rms_v"] < 1.5e-3 and fit["max_v"] < 4e-3
+    vt, n_s, i_f2 = phi_t(27.0), fit["n_s"], 10e-9 / (fit["isq"] * 1.0)
+    sim = chk["vx"]
+    # Tolerance of the fit alone: VX is the difference of two points (i_f2 and alpha*i_f2) of
+    # the fitted curve, each off by up to the fit's residual (rms 0.84 mV, max 3 mV when run):
+    # sqrt(2)*rms ~ 1.2 mV, taken twice: 2.5 mV (1.5 % of VX).
+    tol_fit = 2.5e-3
+    # (1) alpha measured in the same op: M1's forward current per unit is one unit at the
+    # stage's V_G, saturated, source at bulk (isat0); M2's level is i_top/P per unit, so
+    # alpha_eff = isat0*P/i_top, with no assumption on M1's triode behaviour.
+    alpha_eff = chk["isat0"] * 4 / 10e-9
+    assert abs(n_s * vt * scm_f(alpha_eff, i_f2) - sim) < tol_fit
+    # (2) the ACM's alpha = 1 + P*N*(1 + 20/10) = 49 assumes M1's reverse level equals
+    # i_f2; the kit's triode M1 carries less than that gives (30 nA against about 34.6 nA
+    # when run), so the ACM lies below ngspice by n_s*phi_t*ln(alpha_eff/alpha) (+5.4 mV when
+    # run), and within tol_fit of ngspice once that term is added.
+    alpha = 1 + 4 * 4 * (1 + 20 / 10)
+    triode = n_s * vt * math.log(alpha_eff / alpha)
+    acm = n_s * vt * scm_f(alpha, i_f2)
+    assert 0 < triode < 8e-3
+    assert abs(acm + triode - sim) < tol_fit
+    assert sim - 9e-3 < acm < sim          # stated: ACM 0..9 mV (0..5.5 %) below ngspice
+    # the ideal ACM source term (n_s = 1, as the gate-referenced fit implies) is 33 % low
+    assert acm / n_s < sim - 40e-3
+
+
+# --- c. missing or garbled input ---------------------------------------------------------
+
+@pytest.mark.parametrize("call", [
+    lambda: uicm(-1.0), lambda: uicm(float("nan")), lambda: uicm(0.0), lambda: level(float("nan")),
+    lambda: phi_t(float("nan")), lambda: phi_t(-300.0),
+    lambda: scm_f(1.0, 0.1), lambda: scm_f(16.0, float("nan")), lambda: scm_f(float("inf"), 1.0),
+    lambda: scm_alpha(0.25, 1.0, 20e-9, -10e-9), lambda: scm_alpha(0.25, 1.0, float("nan"), 10e-9),
+    lambda: scm_alpha(0.0, 1.0, 0.0, 10e-9), lambda: scm_vx(27.0, 0.25, 1.0, 10e-9, 0.0, -1e-7),
+    lambda: spice.stage_lines("a", "g", "x", "0", "0", 0, 4),
+    lambda: spice.stage_lines("a", "g", "x", "0", "0", 2.5, 4),
+    lambda: spice.stage_lines("a", "g", "x", "0", "0", 4, 0),
+    lambda: spice.header("tx", 27.0), lambda: spice.header("tt", float("nan")),
+    lambda: pnp.veb(-50e-9, 27.0, pnp.load_card()), lambda: pnp.veb(float("nan"), 27.0, pnp.load_card()),
+    lambda: isq.fit_source([0.0, 0.1], [1e-9, float("nan")], [0.9, 0.9], 27.0),
+    lambda: isq.fit_source([0.0, 0.1], [1e-8, 1e-9], [0.9, 0.9], 27.0),
+    lambda: isq.extract_source("tt", 27.0, stages=[(4, 4, -10e-9, 0.0)]),
+    lambda: isq.extract_source("tt", 27.0, stages=[(4, 4, 10e-9, float("nan"))]),
+    lambda: isq.extract_source("tt", 27.0, stages=[(0, 4, 10e-9, 0.0)]),
+    lambda: size.Model([]),
+    lambda: size.Model([{"temp_c": 27.0, "isq": 4e-7, "n_s": 1.5}, {"temp_c": 27.0, "isq": 4e-7, "n_s": 1.4}]),
+    lambda: size.Model([{"temp_c": 27.0, "isq": float("nan"), "n_s": 1.5}]),
+])
+def test_bad_input_raises_value_error(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+MODEL = size.Model([{"temp_c": 27.0, "isq": 4.8e-7, "n_s": 1.49}])
+
+
+@pytest.mark.parametrize("kw", [
+    {"n_series": 0}, {"n_series": -3}, {"p": 0}, {"i_top": -10e-9}, {"i_top": float("nan")},
+    {"i_thr": -1e-9}, {"i_thr": float("nan")},
+])
+def test_bad_stage_raises(kw):
+    args = {"n_series": 4, "p": 4, "i_top": 10e-9, "i_thr": 20e-9} | kw
+    with pytest.raises(ValueError):
+        size.stage(MODEL, **args)
+
+
+@pytest.mark.parametrize("kw", [
+    {"currents": [10e-9] * 3}, {"currents": [10e-9, -10e-9, 10e-9, 10e-9]}, {"iq": -1e-9},
+    {"iq": float("nan")}, {"target": "flat"}, {"p": 0}, {"p": 2.5}, {"stack": [3, 4, 0, 10]},
+    {"stack": [3, 4, 6]}, {"want": -1.0},
+])
+def test_bad_sizing_raises(kw):
+    args = {"currents": [10e-9] * 4} | kw
+    with pytest.raises(ValueError):
+        size.size_stack(MODEL, **args)
+
+
+def test_missing_files_raise():
+    with pytest.raises(FileNotFoundError):
+        spice.header("tt", 27.0, root="/nonexistent/pdk")
+    with pytest.raises(FileNotFoundError):
+        pnp.load_card("/nonexistent/pdk")
+    with pytest.raises(FileNotFoundError):
+        isq.extract_source("tt", 27.0, root="/nonexistent/pdk")
+
+
+def test_garbled_files_raise():
+    text = (CASES / "acm_sweep_garbled.txt").read_text()     # short line, then 'x' in a number
+    with pytest.raises(RuntimeError):
+        spice.read_table(text, 4)
+    with pytest.raises(RuntimeError):
+        spice.read_table(" 1.0 2.0 3.0 4.0\n 1.0 2.0 3.0 4.0\n", 4, nrows=3)   # rows missing
+    with pytest.raises(RuntimeError):
+        spice.read_table(" 1.0 nan 3.0 4.0\n", 4)
+    with pytest.raises(ValueError):                      # the card with its IS line removed
+        pnp.read_card((CASES / "acm_pnp_card_no_is.spice").read_text())
+    with pytest.raises(ValueError):
+        pnp.read_card("* no pnp subcircuit here\n")
+    with pytest.raises(RuntimeError):
+        spice.read_values("a = 1\n", ["a", "b"])         # a figure not printed
+    with pytest.raises(RuntimeError):
+        spice.read_values("a = 1\na = 2\n", ["a"])       # printed twice
+    with pytest.raises(RuntimeError):
+        spice.read_values("a = nan\n", ["a"])
