@@ -1,19 +1,20 @@
 * line: line regulation of VREF, VBAT 2.5..3.6 V (architecture.md, "Benches"). Hand-written.
 * DC sweep of the supply source (10 ohm source resistance) at the corner's temperature; the
-* core drives the buffer, whose output carries the kit's 20 pF MIM capacitor.
+* core drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
 *   line_pct_per_v = (max VREF - min VREF) / (mean VREF * 1.1 V) * 100, 2.5..3.6 V in 50 mV
-* The live state is selected with .nodeset (spice/nodeset.inc); i0_na (the buffer's bias leg)
+* The live state is selected with .nodeset (benches/nodeset.inc); i0_na (the buffer's bias leg)
 * is printed as its smallest value over the sweep, and below half of its nominal 10 nA no
 * line_pct_per_v is printed, so that signoff fails the run (design review R4).
 .include ../spice/qr_core.spice
-.include ../spice/nodeset.inc
+.include nodeset.inc
+.nodeset v(vref)=1.24
 
 vsup vs 0 {vdd}
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.include load20p.inc
 
 .control
 set num_threads=1

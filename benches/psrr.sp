@@ -1,19 +1,20 @@
 * psrr: supply rejection of VREF at 100 Hz with a 20 pF load (architecture.md, "Benches").
 * Hand-written. AC of 1 V on the supply source (10 ohm source resistance) at {vdd}; the core
-* drives the buffer, whose output carries the kit's 20 pF MIM capacitor.
+* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
 *   psrr_100hz_db = -20 log10 |v(vref) / v(vs)| at 100 Hz
-* The live state is selected with .nodeset (spice/nodeset.inc); i0_na (the buffer's bias leg,
+* The live state is selected with .nodeset (benches/nodeset.inc); i0_na (the buffer's bias leg,
 * from the operating point) is printed, and below half of its nominal 10 nA no psrr_100hz_db
 * is printed, so that signoff fails the run (design review R4).
 .include ../spice/qr_core.spice
-.include ../spice/nodeset.inc
+.include nodeset.inc
+.nodeset v(vref)=1.24
 
 vsup vs 0 dc {vdd} ac 1
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.include load20p.inc
 
 .control
 set num_threads=1

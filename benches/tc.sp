@@ -1,20 +1,21 @@
 * tc: temperature coefficient of VREF by the box method, 0..70 C (architecture.md, "Benches").
 * Hand-written. DC sweep of temperature at the corner's supply {vdd} (through 10 ohm); the core
-* drives the buffer, whose output carries the kit's 20 pF MIM capacitor.
+* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
 *   tc_ppm = (max VREF - min VREF) / (mean VREF * 70 K) * 1e6, over 0..70 C in 2.5 K steps
-* The live state of the self-biased generator is selected with .nodeset (spice/nodeset.inc);
+* The live state of the self-biased generator is selected with .nodeset (benches/nodeset.inc);
 * i0_na (the buffer's bias leg, a unit copy of the generator's current) is printed as its
 * smallest value over the sweep, and below half of its nominal 10 nA no tc_ppm is printed, so
 * that signoff fails the run (design review R4).
 .include ../spice/qr_core.spice
-.include ../spice/nodeset.inc
+.include nodeset.inc
+.nodeset v(vref)=1.24
 
 vsup vs 0 {vdd}
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.include load20p.inc
 
 .control
 set num_threads=1

@@ -16,8 +16,10 @@ PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 PNP = "sky130_fd_pr/pnp_05v5.sym"
 CAPA = "devices/capa.sym"
 
-# Pin offsets of the symbols (unrotated): MOS D G S B; pnp E B C; capacitor p (top), m.
-MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+# Pin offsets of the symbols (unrotated): MOS (below); pnp E B C; capacitor p (top), m.
+# (the kit's pfet symbol has its source on top and its drain at the bottom, the nfet the reverse)
+MOS_PINS = {NFET: {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+            PFET: {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}}
 PNP_PINS = {"e": (20, -30), "b": (-20, 0), "c": (20, 30)}
 CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
 
@@ -47,7 +49,7 @@ class Sheet:
             f"C {{{sym}}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\nnf=1\nmult=1\n"
             f"ad={ad} pd={pd} as={ad} ps={pd}\nnrd={round(0.29 / w, 4)} nrs={round(0.29 / w, 4)}\n"
             f"sa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
-        for pin, (dx, dy) in MOS_PINS.items():
+        for pin, (dx, dy) in MOS_PINS[sym].items():
             self.label(nets[pin], x + dx, y + dy)
         self.text(note, x + 40, y - 10, 0.15)
 

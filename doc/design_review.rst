@@ -1,0 +1,99 @@
+Design review: findings and their cover
+=======================================
+
+The plan (architecture.md of the project brief) was reviewed before design; the findings are
+kept here as a table: the failing case, its severity, the fix, the test or run that covers it,
+and its result so far. "Result" names the run that gave it; "open" means not run yet.
+Second-round cases are numbered S1.. after the first round's R1..R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result so far
+   * - R1
+     - A diode, a larger device and a triode device on one gate form one equivalent
+       transistor: the loop gain is the same at every current, so the generator has no
+       defined current (or only zero, or a run-away).
+     - serious
+     - qr_igen: ACM SCM reference; the triode device's gate has its own diode branch, a
+       weak-inversion pair sets VX = phi_t ln(K S4/S3), mirror ratio K != 1, so
+       I0 = c I_SQ S.
+     - doc/runs/R1_loop_gain.txt (DC loop-gain sweep, outside CI); igen_start at every
+       corner; doc/runs/R6_igen_mismatch.txt
+     - see those runs
+   * - R2
+     - The stack sized for a pnp slope of -1.9 mV/K leaves about 200 ppm/C on the kit's
+       -2.15 mV/K pnp.
+     - serious
+     - acm/size.py sizes the stack from the kit's pnp card at the chosen emitter density and
+       from the kit's source slope factor n_s(T), to the slope itself.
+     - tests/test_acm.py (hand-worked cases, one stage against ngspice); tc at every corner
+     - tests pass; tc: see README results
+   * - R3
+     - A sub-threshold level detector alone cannot start the core over the supply and
+       corner range (fA at sf_cold, uA at ff_hot if sized for the weak end).
+     - serious
+     - Start-up in two parts on the NMOS side: a MOS-capacitor power-on kick and a DC level
+       detector sized for >= 100 pA at the weakest corner, off once the generator runs.
+     - startup and op at every corner; igen_slow (10 ms ramp) and igen_brownout
+       (3.6 -> 1.2 -> 3.6 V) rows at every corner; doc/runs/R3_igen_restart.txt
+     - see signoff report and pending
+   * - R4
+     - gmin, not the circuit, decides the state of DC and AC benches.
+     - serious
+     - .nodeset selects the live state (spice/nodeset.inc); every DC and AC bench prints
+       i0_na and prints no figure when it is below half of nominal, which fails the row.
+     - the benches themselves; doc/runs/R4_gmin.txt (gmin 1e-12 and 1e-15, outside CI)
+     - see those runs
+   * - R5
+     - A start-up figure measured against the end of its own run passes a slewing or dead
+       output.
+     - serious
+     - Run to 6 ms; final from 5..6 ms, required settled and in range; last exit from the
+       band computed by meas/settle.py, which prints the stop time otherwise.
+     - tests/test_settle.py (known signals, both orders, garbled input); startup and
+       igen_start rows
+     - tests pass
+   * - R6
+     - One generator error moves all four stages; the mismatch allocation put the area in
+       the wrong devices; a start-up residue in the loop moves VREF.
+     - serious
+     - Area in the generator's pair and mirror; no detector current in the loop; budget
+       generator 5, legs 4, buffer 3, SCM 2 mV.
+     - vref_sigma (30 samples); doc/runs/R6_igen_mismatch.txt; doc/runs/R6_leg_shift.txt
+     - see those runs
+   * - R7
+     - Top-leg headroom at fs_cold, 2.5 V is 22 mV if the cascode runs at i_f >= 10.
+     - minor
+     - qr_mirror: main device W0.5 L40 (two in series) at i_f ~ 12, cascode W4 L2 at
+       i_f ~ 0.1; top M2 in weak inversion.
+     - op and line at fs_cold and sf_cold, 2.5 V
+     - see signoff report
+   * - R8
+     - With the generator off the cascode bias pc rises to VBAT - 0.7 V: a start-up that
+       pulls only pg leaves the loop dead.
+     - minor
+     - Inject on the NMOS side so the pc branch turns on too.
+     - doc/runs/R8_cascode_zero_state.txt (.ic pc = VBAT - 0.7 V, pg = 0, tt, 2.5 V)
+     - see that run
+   * - R9
+     - CI time: about 71 transients must each stay under 60 s.
+     - minor
+     - Time step set by point count; one op run timed at ss_cold.
+     - doc/runs/R9_time.txt; CI's own time in README
+     - see those records
+   * - S1
+     - No bench makes the level detector start the generator on its own: on a 10 ms ramp
+       the kick is spent below 0.1 V, and after a brown-out stored charge may hold the
+       detector off; .nodeset hides a dead detector in DC benches.
+     - serious
+     - Project rows igen_slow (10 ms ramp) and igen_brownout (3.6 -> 1.2 -> 3.6 V, 10 ms
+       recovery) at every corner, both requiring a settled current within 5..15 nA.
+     - igen_slow and igen_brownout rows in signoff/quotaref.toml
+     - see signoff report and pending

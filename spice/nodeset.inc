@@ -1,1 +1,0 @@
-* nodeset placeholder

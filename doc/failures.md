@@ -22,3 +22,25 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   card's zero-bias cj and cjsw (the largest value it reaches: the worst case for PSRR). Its
   leakage (about 10 fA at 27 C) is left out. Once the core is drawn, the extraction gives the
   junction instead.
+
+## qr_buf: line regulation 2.6 mV/V with short load devices
+- What: first sizing (pair W4 L10, mirror W2 L20): the buffer alone moved its output 2.6 mV/V
+  of VBAT (budget 1 mV/V), loop gain 51 dB (design runs with an ideal 1.24 V input).
+- Cause: the output PMOS's g_ds (VA about 25 V at 20 nA) and the diode-side NMOS's g_ds take
+  VBAT's change, divided only by gm_n / (g_ds1 + g_ds4). A wider PMOS (W4) made it worse
+  (1.6 mV/V at W4 L80): lower inversion, lower VA.
+- Fix: PMOS W1 L80 (four L20 in series) and pair W2.5 L40: 0.79 mV/V at tt with the real core.
+
+## qr_buf: phase margin lost to the high-impedance input
+- What: pair W5 L40: 69.0 deg at 1 pF with an ideal input, 64.6 deg with 3 Mohm in series
+  with it, 59.6 deg with 10 Mohm (design runs, tt).
+- Cause: the pair's C_gs couples the tail's swing into vptat, which is a high-impedance node
+  of the stack.
+- Fix: W2.5 L40: 71.9 deg ideal, 69.4 deg at 3 Mohm; offset sigma 1.4 mV (budget 3 mV).
+
+## qr_mirror, qr_igen: PMOS drain and source swapped in the generated schematics
+- What: the netlists of the generated leaf cells had every PMOS's drain on the vbat side.
+- Cause: the kit's pfet symbol has its source on top and its drain below, the reverse of the
+  nfet; the generator used the nfet's pin map for both.
+- Fix: a pin map per symbol in tools/gen_cells.py (and tools/gen_buf.py). Simulation was not
+  affected (ad = as, pd = ps), reading and LVS were.
