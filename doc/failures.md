@@ -44,3 +44,26 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   nfet; the generator used the nfet's pin map for both.
 - Fix: a pin map per symbol in tools/gen_cells.py (and tools/gen_buf.py). Simulation was not
   affected (ad = as, pd = ps), reading and LVS were.
+
+## qr_scm: the stack sized by the PTAT rule leaves VREF falling with temperature
+- What: stack N = [3, 4, 6, 10] (P = 4, 10 nA legs) on one W3p40L3p40 pnp: with ideal leg
+  currents rising as T^0.7, VREF fell from 1.2501 to 1.2384 V over 0..70 C (134 ppm/C, tt);
+  with constant currents, 26 mV (about 300 ppm/C); with the generator of qr_igen as of
+  05:30 UTC (I0 10.9 nA at 0 C, 10.6 nA at 70 C), 303 ppm/C (tc bench, tt, schematic).
+- Cause: on the kit's cards the source slope factor n_s of the SCM devices falls with
+  temperature (1.504, 1.488, 1.451 at 0, 27, 70 C; acm/isq.py fit), so VX = n_s phi_t F is
+  about 8 % short of PTAT at a constant inversion level; and a generator in strong inversion
+  gives a current that does not follow I_SQ at all (near its zero-TC bias).
+- Fix, in part: acm/size.py sizes the stack to the slope itself. For zero slope it asks for
+  N = [4, 5, 7, 13] with T^0.7 currents, which puts VREF at 1.299 V, over the 1.26 V limit
+  of vref_typical; with T^1.3 currents (scratch runs with ideal sources) [3, 4, 6, 10]
+  gives 19 ppm/C at 1.249 V. A generator whose current rises that fast was not found in a
+  scan of 48 sizings of the qr_igen SCM (largest rise 1.11 from 0 to 70 C among the
+  live ones). Not fixed: the tc row stays on the pending list with its figure. A direction
+  for later work, from scratch runs of one stage (N = 4, P = 4, currents rising as T^0.7,
+  tt): VX rises 1.233 times from 0 to 70 C with W2 L8 units, 1.253 with W1 L20 and 1.260
+  with W0.5 L20 (PTAT: 1.256); the narrow, long unit is PTAT or better where the
+  generator's current follows I_SQ. In the generator itself, the weak-inversion pair's VX
+  (W4 L8 units, bulk at vss) rose only 1.183 times from 0 to 70 C (124.2 to 146.9 mV, a
+  scratch variant of qr_igen, tt, 3 V): the pair is as short of PTAT as the SCM it drives,
+  which is why the current does not rise.
