@@ -34,7 +34,7 @@ signoff: netlists
 # The main job (README, "Use"): the whole reference at typical, 3.0 V, 27 C, printing VREF,
 # IDD and the generator's current (bench op) and TC (bench tc), on the schematic netlists.
 main: netlists
-	signoff sim signoff/quotaref.toml op --corner tt --samples 0 --at vdd=3.0,temp=27 | grep -E "^op tt"
+	signoff sim signoff/quotaref.toml op --corner tt --samples 0 --at vdd=3.0 | grep -E "^op tt vdd=3.0:"
 	signoff sim signoff/quotaref.toml tc --corner tt | grep -E "^tc tt"
 
 # Every bench at typical (the rows' own supply and load points), while designing.
