@@ -5,23 +5,25 @@ root and commit both). It uses the Sheet class of tools/gen_cells.py (net labels
 
 Circuit (ports vbat vss pg pc), the ACM self-cascode (SCM) reference:
   - pair: M3 (diode, gate = drain = ng, source vss) and M4 (gate ng, source x, drain pg through
-    the NMOS cascode M4C on ns), both
-    in weak inversion; the PMOS mirror gives M3 K = 2 units of I0 and M4 one unit, so
-    VX = phi_t*ln(K*S4/S3) is imposed on node x;
+    the NMOS cascode M4C on ns), both in weak inversion; the PMOS mirror gives M3 K = 2 units of
+    I0 and M4 one unit, so VX = n_s*phi_t*ln(K*S4/S3) is imposed on node x;
   - SCM: M2 (diode on its own unit branch, gate = drain = ns, source x, saturated) over M1
     (x to vss, gate ns, triode) carrying the M4 and M2 currents: VX = phi_t*F(alpha, i_f2),
     alpha = 1 + 2*S2/S1, so i_f2 and hence I0 = I_SQ*S2*i_f2 are set by geometry;
   - every PMOS branch is the mirror's unit: 2 x W0.5 L20 on pg, then W4 L2 cascode on pc;
-    pg is taken at the bottom of M4's branch (low-voltage cascode mirror);
-  - cascode bias: an NMOS copy of M3 sinks I0 from a PMOS replica of one leg (T: 2 x W0.5 L20,
+    pg is taken at the bottom of M4's branch (low-voltage cascode mirror); the M3 branch
+    reaches ng through a level-shift diode (MLS) so that its cascode's drain sits near the
+    others';
+  - cascode bias: an NMOS copy of M3 sinks I0 from a PMOS replica of one leg (T: 3 x W0.5 L20,
     gate pc; B: a W4 L2 cascode unit, gate = drain = pc), so the main devices of every leg get
     VSD = VSG(T) - VSG(B);
-  - start-up, all on the NMOS side: a PMOS copy of I0/3 (MS*) into a stack of NMOS diodes (MD*)
-    gives node st; a CMOS inverter (MUP, MUN) makes u = NOT st; NMOS injectors (gate u) feed
-    ng (MINJ) and ns (MINJ2) from vbat: both NMOS gate nodes of the loop, so M1 conducts too. Generator off: no copy current, the diodes hold st low, u = vbat, the
-    injector is on. Generator on: st rises to min(vbat, sum of the diodes' VGS) and u = 0, the
-    injector's VGS = -V(ng): fully off, and no start-up current enters the loop. A PMOS MOS
-    capacitor (MCK) from u to vbat holds u at vbat through a fast ramp (power-on kick).
+  - start-up, all on the NMOS side: a PMOS copy of up to I0/3 (MS*) into a stack of NMOS diodes
+    (MD*) gives node st; a CMOS inverter (MUP, MUN) makes u = NOT st; NMOS injectors (gate u)
+    feed ng (MINJ) and ns (MINJ2) from vbat, both NMOS gate nodes of the loop, so M1 conducts
+    too. Generator off: no copy current, the diodes hold st low, u is high, the injectors are
+    on. Generator on: st rises to vbat (or the diodes' sum of VGS) and u = 0, each injector's
+    VGS = -V(node): fully off, and no start-up current enters the loop. A PMOS MOS capacitor
+    (MCK) from u to vbat holds u at vbat through a fast ramp (power-on kick).
 """
 import os
 import sys
@@ -45,7 +47,7 @@ M2_SERIES = 10               # S2 = 1/200: F(3, i_f2) = VX/phi_t = 5.1 gives i_f
                              # puts I_SQ of the W1 L20 stack at ~53 nA. Strong inversion: dln(I0)/dVX = 1/(2.2 phi_t)
 M1_SERIES = 10               # S1 = S2: alpha = 1 + 2*S2/S1 = 3
 SINK_SERIES = 2              # pc sink = 2 pair units in series, S = 0.25 = S3/2: copies I0
-T_SERIES = 2                 # pc replica of the main device: 2 x W0.5 L20, like every leg
+T_SERIES = 3                 # pc replica: 3 x W0.5 L20 (S = 2/3 of a leg's main device), see MT_1
 # Start-up.
 SU_COPY_SERIES = 6           # 6 x W0.5 L20 on pg: S/3 of the unit, up to ~I0/3; running, it carries only
                              # what the diode stack takes at st ~ vbat (6 pA sf_cold 2.5 V .. 57 pA ff_hot 3.6 V)
@@ -85,11 +87,11 @@ def igen():
     sh = Sheet("qr_igen: self-biased SCM current reference, cascode bias and start-up", [
         GEN,
         "Ports: vbat vss pg pc. I0 = 10 nA per PMOS unit (2 x W0.5 L20 on pg + W4 L2 on pc), the unit of every qr_mirror leg.",
-        "Pair M3 (2 units of I0, diode, source vss) / M4 (1 unit, source x, drain pg) in weak inversion: VX = phi_t*ln(K*S4/S3), K = 2, S4/S3 = 16.",
+        "Pair M3 (2 units of I0, diode, source vss) / M4 (1 unit, source x, drain pg via cascode M4C) in weak inversion: VX = n_s*phi_t*ln(K*S4/S3), K = 2, S4/S3 = 16.",
         "SCM M2 (diode, own unit branch, source x) over M1 (triode, x to vss), S1 = S2: VX = phi_t*F(3, i_f2), so I0 = I_SQ*S2*i_f2.",
-        "Cascode bias: NMOS copy of M3 sinks I0 from T (2 x W0.5 L20, gate pc) + B (W4 L2, gate = drain = pc).",
-        "Start-up on the NMOS side: copy I0/3 into a diode stack (st), inverter (u = NOT st), NMOS injector u -> ng; MOS cap kick on u.",
-        "Running: u = 0, injector VGS = -V(ng), no start-up current in the loop.",
+        "Cascode bias: NMOS copy of M3 sinks I0 from T (3 x W0.5 L20, gate pc) + B (W4 L2, gate = drain = pc).",
+        "Start-up on the NMOS side: copy I0/3 into a diode stack (st), inverter (u = NOT st), NMOS injectors u -> ng and ns; MOS cap kick on u.",
+        "Running: u = 0, injector VGS = -V(ng) and -V(ns), no start-up current in the loop.",
     ])
     for i, p in enumerate(["vbat", "vss", "pg", "pc"]):
         sh.port("iopin" if p in ("vbat", "vss") else "opin", p, -300, -300 + 40 * i)
@@ -101,8 +103,9 @@ def igen():
     unit_leg(sh, 1400, -200, "c", "ns", "M2 branch, 1 unit: I0 into the SCM diode")
 
     sh.mos(NFET, "MLS", 600, 300, *LS, {"d": "na", "g": "na", "s": "ng", "b": "vss"},
-           "level shift W4/L8 diode: lifts the M3 branch's cascode drain by one VGS (~0.75 V), so its gate-drain "
-           "voltage stays near the other branches' (PMOS GIDL at ff, 3.6 V added 1.7 nA to this branch)")
+           "level shift W4/L8 diode: lifts the M3 branch's cascode drain by one VGS (~1 V), nearer the drain "
+           "voltages of the other branches, so the cascodes' VDS effect on the main devices is alike: at ss_cold "
+           "I0 moved 5.7 % from 2.5 to 3.6 V without it, 2.8 % with it")
     # Pair.
     w, l = PAIR_UNIT
     for p in range(M3_PAR):
@@ -117,7 +120,7 @@ def igen():
     for p in range(M4C_PAR):
         sh.mos(NFET, f"M4C_{p + 1}", 1000 + 150 * p, 800, w, l, {"d": "pg", "g": "ns", "s": "d4", "b": "vss"},
                f"M4 cascode: {M4C_PAR} x W4/L8 in parallel, gate on ns (~1.2 V): holds M4's drain near 0.4 V, so pg "
-               "(which follows vbat) does not reach M4 (DIBL moved VX by 6 mV from 2.5 to 3.6 V at ff_hot)" if p == 0
+               "(which follows vbat) does not reach M4's drain" if p == 0
                else f"M4 cascode unit {p + 1} of {M4C_PAR} in parallel")
     # SCM.
     ws, ls = SCM_UNIT
@@ -131,10 +134,13 @@ def igen():
            "pc sink: W4/L8 x 2 in series, S = 0.25 = S3/2: copies I0 (weak inversion like M3)")
     wm, lm = P_MAIN
     wc, lc = P_CASC
-    sh.mos(PFET, "MT_1", 3600, -200, wm, lm, {"s": "vbat", "g": "pc", "d": "nt_1", "b": "vbat"},
-           "pc replica of the main device, W0.5/L20 x 2 in series (gate pc): VSD of every main = VSG(T) - VSG(B)")
-    sh.mos(PFET, "MT_2", 3600, -50, wm, lm, {"s": "nt_1", "g": "pc", "d": "nt", "b": "vbat"}, "second half of T")
-    sh.mos(PFET, "MTB", 3600, 100, wc, lc, {"s": "nt", "g": "pc", "d": "pc", "b": "vbat"},
+    tn = ["vbat"] + [f"nt_{j}" for j in range(1, T_SERIES)] + ["nt"]
+    for j in range(T_SERIES):
+        sh.mos(PFET, f"MT_{j + 1}", 3600, -200 + 150 * j, wm, lm, {"s": tn[j], "g": "pc", "d": tn[j + 1], "b": "vbat"},
+               f"T: W0.5/L20 x {T_SERIES} in series (gate pc), S = 2/3 of a leg's main device: VSD of every main "
+               "= VSG(T) - VSG(B), 0.17..0.23 V at 2.5 V over the corners (bottom half's VDSsat ~0.15 V); "
+               "with 2 in series it was 0.13..0.15 V, at the edge" if j == 0 else f"T, unit {j + 1} of {T_SERIES} in series")
+    sh.mos(PFET, "MTB", 3600, -200 + 150 * T_SERIES, wc, lc, {"s": "nt", "g": "pc", "d": "pc", "b": "vbat"},
            "B: replica of the W4/L2 cascode, gate = drain = pc, same current and source level as the legs' cascodes")
 
     # Start-up.
