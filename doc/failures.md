@@ -67,3 +67,32 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   (W4 L8 units, bulk at vss) rose only 1.183 times from 0 to 70 C (124.2 to 146.9 mV, a
   scratch variant of qr_igen, tt, 3 V): the pair is as short of PTAT as the SCM it drives,
   which is why the current does not rise.
+
+## qr_igen: the first start-up did not start the generator
+- What: igen_start at tt, 2.5 and 3.6 V: final current 0.6 pA, the injector on for the whole run.
+- Cause: the injector fed only ng (the gates of M3, M4 and the pc sink); the SCM's gate ns is
+  fed only by its own PMOS unit, which is off while pg is high, so M1 stayed off and M4
+  could not pull pg down.
+- Fix: a second injector MINJ2 (same gate u) from vbat into ns. Both injectors have
+  VGS = -V(node) once running.
+
+## igen benches: the settled current never looked settled
+- What: igen_start at tt printed the stop time ("final not settled: max-min 1.6 nA") although
+  pg was steady.
+- Cause: trapezoidal integration made the 0 V ammeter's current alternate 10.05 / 11.65 nA
+  from one step to the next.
+- Fix: `.option method=gear` in the three igen benches.
+
+## Design runs and signoff's runs disagreed by 4 %
+- What: ff_hot 3.6 V: 11.47 nA in a plain ngspice run, 11.03 nA under signoff, same deck.
+- Cause: signoff runs ngspice with `ngbehavior=hsa` ("Compatibility modes selected: hs a" in
+  run.log); without it the PMOS drains at low voltage carried 1.7 nA more at ff, 70 C.
+- Fix: design runs use a `.spiceinit` with `set ngbehavior=hsa`.
+
+## qr_igen: I0 moved with the supply
+- What: I0 moved 1.6 % at tt from 2.5 to 3.6 V without an NMOS cascode on M4 (its drain on
+  pg, which follows vbat), and 5.7 % at ss_cold without a level shift in the M3 branch.
+- Cause: the drain conductance of M4 and M3's changing VDS.
+- Fix: cascode M4C (gate ns): 0.56 % at tt; level-shift diode MLS in the M3 branch: 2.8 %
+  at ss_cold, 2.0 % in the final sizing. A level shift in the M2 branch left its cascode
+  3 mV of VSD at ss_cold, 2.5 V, and was dropped.
