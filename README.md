@@ -36,7 +36,35 @@ inside.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 06:19 UTC
+(the table that run writes to build/signoff/quotaref/spec/table.md, copied here), on the
+**schematic** netlists of the five leaf cells (make netlists) under spice/qr_core.spice and
+spice/qr_top.spice, with estimated wire loads; no layout is drawn yet and no figure comes from
+an extracted netlist or from a model. "Where" names the corner (and the `at` point) of the
+worst value. Verdict of that run: SIGNOFF OPEN (tc and model_agreement on signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2533 | V | tt | 1.2533 | 1.2533 | met on the schematic |
+| Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.2627 | V | ss_cold temp=0 vdd=3.6 | 1.2309 | 1.2627 | met on the schematic |
+| Temperature coefficient, box method, 0 to 70 C | at most 100 | 306.76 | ppm/C | ff_hot | 300.95 | 306.76 | missed on the schematic |
+| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0044512 |  | tt, sigma/mean of 30 samples | 0.0044512 | 0.0044512 | met on the schematic |
+| Total supply current at typical, 3.0 V, 27 C | at most 300 | 159.88 | nA | tt | 159.88 | 159.88 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V | at most 1 | 0.17924 | %/V | ss_cold | 0.07577 | 0.17924 | met on the schematic |
+| PSRR at 100 Hz with a 20 pF load | at least 35 | 52.227 | dB | ff_hot | 52.227 | 53.148 | met on the schematic |
+| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.87247 | ms | ss_cold vdd=2.5 | 0.60319 | 0.87247 | met on the schematic |
+| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.848 | deg | ff_hot cload=1e-12 | 64.848 | 88.231 | met on the schematic |
+| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.098968 | ms | fs_cold vdd=2.5 | 0.065948 | 0.098968 | met on the schematic |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 |  | mV |  |  |  | not measured |
+| Temperature coefficient at typical (stretch) | at most 50 | 304.7 | ppm/C | tt | 304.7 | 304.7 | missed on the schematic (stretch) |
+| Total supply current at typical (stretch) | at most 150 | 159.88 | nA | tt | 159.88 | 159.88 | missed on the schematic (stretch) |
+| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.9437 | ms | fs_cold vdd=2.5 | 5.676 | 8.9437 | met on the schematic |
+| Self-biased current generator: current within 5 % of final after a {vdd} -> 1.2 V -> {vdd} brown-out (supply back at 2.02 ms) | at most 3.02 | 2.4076 | ms | fs_cold vdd=2.5 | 2.0776 | 2.4076 | met on the schematic |
+
+Not met: the temperature coefficient, about 300 ppm/C at every corner against 100 ppm/C
+(doc/failures.md, doc/attempts/tc-1.md), and the stretch targets (50 ppm/C, 150 nA). The
+model row has no bench yet. Mismatch: 30 samples at tt, fixed seeds. Budgets against the
+plan (currents by branch, headroom at 2.5 V cold): doc/runs/budgets.txt.
 
 ## Use
 
