@@ -31,12 +31,22 @@ crossing at all five corners (8.5..14.0 nA at 27 C). With that generator in the 
 (scratch, tt, 3.0 V, stack unchanged) VREF is 1.2583 / 1.2599 / 1.2588 V at 0 / 40 / 70 C:
 27 ppm/C. Its cost: the curves cross at slopes of 11.6 and 24.5 mV per e-fold of current,
 so sigma(I0)/I0 = sigma(dV) / 13 mV; with 4 um2 SCM devices that is roughly 20..30 %
-(hand estimate from sigma VT = 8.2 mV um / sqrt(WL)), and about 12..18 mV of VREF sigma
-at 62 mV per e-fold. Larger or series-stacked SCM devices lose the slope again (rise 1.11
+(hand estimate from sigma VT = 8.2 mV um / sqrt(WL)); 20 mismatch samples of that generator
+alone (kit mismatch switch on, seeds 1..20, tt, 27 C, one mirror-leg copy) gave
+sigma/mean = 29.1 % (6.3..21.3 nA), against 4.7 % for qr_igen as drawn in the same run.
+At about 86 mV of VREF per e-fold of the legs' current (doc/runs/R6_leg_shift.txt) that is
+25 mV of VREF sigma, twice the vref_sigma limit. Larger or series-stacked SCM devices lose the slope again (rise 1.11
 to 1.23).
 
 ## Result
-Not met. The row stays on the pending list with its figure. Next attempt: a generator whose
-SCM keeps single narrow devices but is repeated in parallel copies (area by count, the
-generator at a multiple of I0, IDD budget 300 nA allows about 4 copies), or a pair and SCM
-both in moderate inversion with matched slope behaviour; each needs the 30-sample run.
+Not met. The row stays on the pending list with its figure (301..307 ppm/C, signoff run of
+06:19 UTC). Directions for the next attempt, none run yet:
+- a generator whose PTAT voltage comes from two pnp units at a density ratio (the bipolar's
+  delta VEB = phi_t ln ratio is PTAT on the kit's Gummel-Poon card, unlike the MOS
+  subthreshold slope), imposed on the triode device through a matched NMOS pair, so that
+  I0 follows I_SQ of the triode device;
+- with it, a stack of units in moderate inversion (W0.5 L20: VX rises 1.260 times over
+  0..70 C at T^0.7 currents, PTAT or better), which raises VREF's sensitivity to I0 and
+  needs the 30-sample run;
+- parallel copies of the narrow-device generator above cost about 30 nA of supply a copy
+  and gain only the square root of their count in matching.
