@@ -26,7 +26,8 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
        I0 = c I_SQ S.
      - doc/runs/R1_loop_gain.txt (DC loop-gain sweep, outside CI); igen_start at every
        corner; doc/runs/R6_igen_mismatch.txt
-     - see those runs
+     - R1 run: I_out/I_in crosses 1 once, falling, near 10.3 nA; igen_startup met at every
+       corner (0.066..0.099 ms, signoff run of 06:19 UTC, schematic)
    * - R2
      - The stack sized for a pnp slope of -1.9 mV/K leaves about 200 ppm/C on the kit's
        -2.15 mV/K pnp.
@@ -34,7 +35,9 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
      - acm/size.py sizes the stack from the kit's pnp card at the chosen emitter density and
        from the kit's source slope factor n_s(T), to the slope itself.
      - tests/test_acm.py (hand-worked cases, one stage against ngspice); tc at every corner
-     - tests pass; tc: see README results
+     - tests pass; tc missed: 301..307 ppm/C (signoff run of 06:19 UTC, schematic), on the
+       pending list; the kit's MOS subthreshold slope is short of PTAT and the generator's
+       current is flat (doc/attempts/tc-1.md, tc-2.md)
    * - R3
      - A sub-threshold level detector alone cannot start the core over the supply and
        corner range (fA at sf_cold, uA at ff_hot if sized for the weak end).
@@ -43,14 +46,18 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
        detector sized for >= 100 pA at the weakest corner, off once the generator runs.
      - startup and op at every corner; igen_slow (10 ms ramp) and igen_brownout
        (3.6 -> 1.2 -> 3.6 V) rows at every corner; doc/runs/R3_igen_restart.txt
-     - see signoff report and pending
+     - met at every corner, both supply ends (signoff run of 06:19 UTC): startup
+       0.60..0.87 ms, igen_slow 5.68..8.94 ms (absolute, ramp ends at 10 ms),
+       igen_brownout 2.08..2.41 ms (supply back at 2.02 ms); detector 64 pA running at
+       ff_hot 3.6 V, 7.6 nA injected at sf_cold 2.5 V with the generator held off
    * - R4
      - gmin, not the circuit, decides the state of DC and AC benches.
      - serious
      - .nodeset selects the live state (spice/nodeset.inc); every DC and AC bench prints
        i0_na and prints no figure when it is below half of nominal, which fails the row.
      - the benches themselves; doc/runs/R4_gmin.txt (gmin 1e-12 and 1e-15, outside CI)
-     - see those runs
+     - I0 within 0.28..0.32 % between the two gmin values in op, tc, line, psrr and pm
+       (tt); a missing figure fails its row (seen with a dead generator)
    * - R5
      - A start-up figure measured against the end of its own run passes a slewing or dead
        output.
@@ -58,8 +65,9 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
      - Run to 6 ms; final from 5..6 ms, required settled and in range; last exit from the
        band computed by meas/settle.py, which prints the stop time otherwise.
      - tests/test_settle.py (known signals, both orders, garbled input); startup and
-       igen_start rows
-     - tests pass
+       igen_start rows; planted fault buffer_tail_cut (startup) and no_startup
+       (igen_startup)
+     - tests pass; both faults caught (signoff run of 06:19 UTC)
    * - R6
      - One generator error moves all four stages; the mismatch allocation put the area in
        the wrong devices; a start-up residue in the loop moves VREF.
@@ -67,27 +75,29 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
      - Area in the generator's pair and mirror; no detector current in the loop; budget
        generator 5, legs 4, buffer 3, SCM 2 mV.
      - vref_sigma (30 samples); doc/runs/R6_igen_mismatch.txt; doc/runs/R6_leg_shift.txt
-     - see those runs
+     - sigma(I0)/I0 = 2.10 % (generator unit, 30 samples); vref_sigma 0.45 % (limit 1 %);
+       every leg +10 %: VREF +8.2 mV
    * - R7
      - Top-leg headroom at fs_cold, 2.5 V is 22 mV if the cascode runs at i_f >= 10.
      - minor
      - qr_mirror: main device W0.5 L40 (two in series) at i_f ~ 12, cascode W4 L2 at
        i_f ~ 0.1; top M2 in weak inversion.
-     - op and line at fs_cold and sf_cold, 2.5 V
-     - see signoff report
+     - op and line at fs_cold and sf_cold, 2.5 V; doc/runs/R7_headroom.txt
+     - met: tightest device the lower main PMOS of leg i4, 28..50 mV above saturation;
+       cascode 0.14..0.26 V above; the fine line sweep from 2.4 V not run
    * - R8
      - With the generator off the cascode bias pc rises to VBAT - 0.7 V: a start-up that
        pulls only pg leaves the loop dead.
      - minor
      - Inject on the NMOS side so the pc branch turns on too.
      - doc/runs/R8_cascode_zero_state.txt (.ic pc = VBAT - 0.7 V, pg = 0, tt, 2.5 V)
-     - see that run
+     - the generator starts in 0.12 ms
    * - R9
      - CI time: about 71 transients must each stay under 60 s.
      - minor
      - Time step set by point count; one op run timed at ss_cold.
-     - doc/runs/R9_time.txt; CI's own time in README
-     - see those records
+     - doc/runs/R9_time.txt
+     - one op at ss_cold 2.5 s; transients 2..3 s; the whole signoff run 42 s
    * - S1
      - No bench makes the level detector start the generator on its own: on a 10 ms ramp
        the kick is spent below 0.1 V, and after a brown-out stored charge may hold the
@@ -96,4 +106,6 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
      - Project rows igen_slow (10 ms ramp) and igen_brownout (3.6 -> 1.2 -> 3.6 V, 10 ms
        recovery) at every corner, both requiring a settled current within 5..15 nA.
      - igen_slow and igen_brownout rows in signoff/quotaref.toml
-     - see signoff report and pending
+     - met at every corner, both supply ends (see R3). At 1.2 V the generator is starved,
+       not dead, so the brown-out row shows recovery; the restart from zero with the kick
+       spent is the slow-ramp row
