@@ -25,11 +25,12 @@ CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
 
 
 class Sheet:
-    def __init__(self, title, lines):
+    def __init__(self, title, lines, top=-600):
+        """A sheet whose title stands at y = top and its text lines below it."""
         self.out = [HEADER]
-        self.text(title if isinstance(title, str) else "\n".join(title), -400, -600, 0.4)
+        self.text(title if isinstance(title, str) else "\n".join(title), -400, top, 0.4)
         for i, l in enumerate(lines):
-            self.text(l, -400, -560 + 25 * i, 0.25)
+            self.text(l, -400, top + 40 + 25 * i, 0.25)
 
     def text(self, s, x, y, size=0.2):
         s = s.replace("{", "(").replace("}", ")")
