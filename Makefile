@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := qr_igen qr_mirror qr_scm qr_pnp qr_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
-CONFIGS  := $(wildcard signoff/*.toml)
+# The configurations: every signoff/*.toml but the locked limits, which quotaref.toml includes.
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test pytest signoff main sims clean
 
