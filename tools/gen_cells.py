@@ -115,13 +115,15 @@ def mirror():
 # qr_scm: four SCM stages; stage k: M2 (P parallel units, saturated) over M1 (N_k series units, triode).
 SCM_UNIT = (2, 8, "nfet W2/L8 unit, L >= 8 um bin (UTE -1.30) like the generator's devices, so the "
                   "inversion levels track I0 over temperature")
-SCM_P = 4  # parallel units of M2 in every stage: S2 = 1, i_f2 ~ 0.03 at 10 nA (weak inversion, i_f2 <= 0.3)
+SCM_P = 4  # parallel units of M2 in every stage: S2 = 1, i_f2 = 0.021 at 10 nA (acm.size; weak inversion, i_f2 <= 0.3)
 SCM_N = [3, 4, 6, 10]  # series units of M1, stage 1 (bottom) .. 4 (top)
-SCM_WHY = [  # VX at 27 C from ngspice, one stage, tt, constant 10 nA leg (build note in doc/runs/R2_stack.md)
-    "N=3: M1 carries 40 nA (its leg + 30 nA above); VX ~ 163 mV",
-    "N=4: M1 carries 30 nA; VX ~ 164 mV",
-    "N=6: M1 carries 20 nA; VX ~ 164 mV",
-    "N=10: M1 carries its own 10 nA; VX ~ 155 mV",
+# Figures quoted from `python3 -m acm.size --stack 3 4 6 10` (tt, 27 C, 10 nA legs): alpha, i_f2,
+# VX by the ACM with the kit's source slope n_s = 1.488, and the stage alone in ngspice.
+SCM_WHY = [
+    "N=3: M1 carries 40 nA (its leg + 30 nA above); alpha 49, i_f2 0.021: VX 158.4 mV (ACM), 163.4 mV (ngspice)",
+    "N=4: M1 carries 30 nA; alpha 49, i_f2 0.021: VX 158.4 mV (ACM), 163.8 mV (ngspice)",
+    "N=6: M1 carries 20 nA; alpha 49, i_f2 0.021: VX 158.4 mV (ACM), 164.2 mV (ngspice)",
+    "N=10: M1 carries its own 10 nA; alpha 41, i_f2 0.021: VX 150.2 mV (ACM), 154.6 mV (ngspice); the finest step, sets VREF",
 ]
 
 
@@ -137,6 +139,9 @@ def scm():
         "pw2dn card: cj 0.38 fF/um2 and cjsw 0.37 fF/um at 0 V bias, the largest value it reaches). The kit's",
         "pw2dn diode itself stops ngspice's transient at the VBAT ramp (doc/failures.md); its leakage,",
         "about 10 fA, is 1e-6 of a leg and is left out. Remove CW_k once the core is drawn and extracted.",
+        "Sizes: python3 -m acm.size --stack 3 4 6 10 (sum VX 0.646 V in ngspice, VREF about 1.25 V). The command's",
+        "own proposal for zero slope with currents ~ T^0.7, N = 4 5 7 13, puts VREF at 1.299 V, over the 1.26 V",
+        "limit of vref_typical; the stack keeps VREF in range and the tc row stays open (doc/attempts/tc-1.md).",
     ])
     for i, p in enumerate(["vbat", "i1", "i2", "i3", "i4", "bot", "vptat"]):
         sh.port("iopin" if p in ("vbat", "bot") else ("ipin" if p.startswith("i") else "opin"), p, -300, -300 + 40 * i)
