@@ -1,6 +1,6 @@
 """Tests of acm/, the ACM sizing of the SCM PTAT stack. Hand-written.
 
-a. The ACM equations against cases worked by hand (numbers typed in, derivations in comments).
+a. The ACM equations against hand-worked cases (numbers typed in, derivations in comments).
 b. One SCM stage in ngspice at tt, 27 C, with the kit's models, against the ACM prediction
    (one deck: the extraction sweep plus one op; about 6 s).
 c. Missing or garbled inputs raise.

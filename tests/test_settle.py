@@ -99,7 +99,7 @@ def test_final_is_time_weighted():
 
 
 # --- overshoot and ringing: which side, which excursion ---------------------------------
-# Final 1.2 V, band 1.188..1.212 V. Corners in (ms, V); expected crossings by hand.
+# Final 1.2 V, band 1.188..1.212 V. Corners in (ms, V); expected crossings worked out below.
 
 @pytest.mark.parametrize("corners, expect", [
     # under, then over: last exit from the upper side, 1.236 -> 1.2 over 2..3 ms:

@@ -5,7 +5,7 @@ attempt: 299..306 ppm/C at the five corners (signoff run, schematic netlists, qr
 of 05:53 UTC, stack N = [3, 4, 6, 10] of W2 L8 units, P = 4).
 
 All runs below are scratch ngspice runs (ngspice-45, kit models, inlined tt sections unless
-named), outside CI; decks in the lead's run folder, not committed.
+named), outside CI; decks in a scratch run folder, not committed.
 
 ## 1. The generator's current is flat
 qr_igen alone with a mirror-leg load, DC sweep of temperature at 3.0 V: I0 = 10.87, 10.95,
