@@ -21,6 +21,7 @@ xbuf vbat 0 vptat vref vref ib qr_buf
 set num_threads=1
 save v(vref) i(vmib)
 dc temp 0 70 2.5
+wrdata tc.txt v(vref)
 let vmax = maximum(v(vref))
 let vmin = minimum(v(vref))
 let vavg = mean(v(vref))
