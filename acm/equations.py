@@ -98,12 +98,3 @@ def scm_vx(temp_c, s1, s2, i_top, i_through, isq, n_s=1.0):
         raise ValueError(f"isq and n_s must be positive, got {isq!r}, {n_s!r}")
     i_f2 = float(i_top) / (isq * s2)
     return n_s * phi_t(temp_c) * scm_f(scm_alpha(s1, s2, i_through, i_top), i_f2)
-
-
-def scm_dvx_dlni(alpha, i_f2, temp_c, n_s=1.0):
-    """dVX/d ln(I), volts, when every current of the stage scales together:
-    d uicm(i)/d ln(i) = (sqrt(1 + i) + 1)/2, so dF/d ln(i_f2) = (sqrt(1 + alpha*i) - sqrt(1 + i))/2.
-    On the kit's cards ngspice gives about twice this (stage N = 4, P = 4 at 10 nA: 15.5 mV
-    against 7.9 mV with n_s = 1.49)."""
-    a, i = float(alpha), _check_level(i_f2)
-    return n_s * phi_t(temp_c) * (math.sqrt(1 + a * i) - math.sqrt(1 + i)) / 2.0
