@@ -22,8 +22,7 @@ viq iq bot 0
 XNB ib ib 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gear integration: with the default trapezoidal rule the ammeter current rings step to step
-* (10.05 / 11.65 nA alternating at tt with a steady pg), which no settling window survives, and
-* the run stops near 50 ns (timestep too small) on the stack's forward-biased p-well diodes.
+* (10.05 / 11.65 nA alternating at tt with a steady pg), which no settling window survives.
 .option method=gear
 .save i(vm4)
 .control
