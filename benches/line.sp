@@ -1,6 +1,6 @@
 * line: line regulation of VREF, VBAT 2.5..3.6 V (architecture.md, "Benches"). Hand-written.
 * DC sweep of the supply source (10 ohm source resistance) at the corner's temperature; the
-* core drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
+* core drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load.inc).
 *   line_pct_per_v = (max VREF - min VREF) / (mean VREF * 1.1 V) * 100, 2.5..3.6 V in 50 mV
 * The live state is selected with .nodeset (benches/nodeset.inc); i0_na (the buffer's bias leg)
 * is printed as its smallest value over the sweep, and below half of its nominal 10 nA no
@@ -14,7 +14,7 @@ rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-.include load20p.inc
+.include load.inc
 
 .control
 set num_threads=1

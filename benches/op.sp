@@ -1,6 +1,6 @@
 * op: quotaref operating point (architecture.md, "Benches"). Hand-written.
 * VBAT rises from 0 to {vdd} in 10 us through 10 ohm; the core (spice/qr_core.spice) drives
-* the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc). The operating point is taken
+* the buffer, whose output carries 20 pF of the kit's MIM capacitors (load.inc). The operating point is taken
 * from the transient (a self-biased generator has a zero-current solution; toolnotes.md), as
 * averages over the last 0.5 ms of 5 ms: vref_v, idd_na (current from the supply) and i0_na
 * (the buffer's bias leg, a unit copy of the generator's current, through the ammeter vmib).
@@ -13,7 +13,7 @@ rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-.include load20p.inc
+.include load.inc
 
 .control
 set num_threads=1

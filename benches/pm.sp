@@ -1,47 +1,32 @@
 * pm: phase margin of the buffer's unity-gain loop (architecture.md, "Benches"). Hand-written.
 * VBAT is {vdd} through 10 ohm. The real core (spice/qr_core.spice) drives the buffer: vptat into
 * inp, and its ib leg into the buffer's bias diode through the ammeter vmib. The unity-gain
-* feedback out -> inn is broken by a Tian probe: vi (0 V, + at inn) in series from out to inn
+* feedback vref -> inn is broken by a Tian probe: vi (0 V, + at inn) in series from vref (the output) to inn
 * and ii injecting into inn. Run 1 injects a voltage, run 2 a current; the loop gain is
 *   T = -1 / (1 - 1/(2*(I1*V2 - V1*I2) + V1 + I2)),  V = v(inn), I = i(vi), 1/2 = run
 * (checked in design runs against a bidirectional loop of known gain). pm_deg = 180 + phase(T)
 * at |T| = 1, ugf_hz that frequency.
-* Load {cload}: 12 equal kit MIM capacitors (sky130_fd_pr__cap_mim_m3_1, W and L in um, at most
-* 30 x 30 um each; the model's C = 2 fF/um2 * (W + 0.15) * (L + 0.15) at the nominal cap corner),
-* side sqrt(cload/12/2 fF) - 0.15 um: 6.3 um at 1 pF, 28.7 um at 20 pF (valid for 0.11..21.8 pF).
+* Load {cload} on the output (benches/load.inc: 12 equal kit MIM capacitors, 1 to 20 pF).
 * DC state: the core is self-biased and has a zero-current solution, so the live state is selected
 * with .nodeset at the values of the live state read from design runs of this core (pg and pc
-* 1.07..1.27 V below VBAT, the stack nodes, vptat and out near 1.24 V; with the generator's nodes
+* 1.07..1.27 V below VBAT, the stack nodes, vptat and the output vref near 1.24 V; with the generator's nodes
 * alone an earlier core was found with its stack off) and the
 * current into ib is printed as i0_na beside the figure. Below half of its nominal 10 nA the
 * bench prints neither pm_deg nor ugf_hz (a missing figure fails its row) and a note says why
 * (design review R4).
 .include ../spice/qr_core.spice
 
-.param cload=20e-12
-
 vsup vs 0 {vdd}
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
-xbuf vbat 0 vptat inn out ib qr_buf
-vi inn out dc 0 ac 0
+xbuf vbat 0 vptat inn vref ib qr_buf
+vi inn vref dc 0 ac 0
 ii 0 inn dc 0 ac 0
-xcl1  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl2  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl3  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl4  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl5  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl6  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl7  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl8  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl9  out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl10 out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl11 out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
-xcl12 out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
+.include load.inc
 
 .include nodeset.inc
-.nodeset v(out)=1.24 v(inn)=1.24
+.nodeset v(vref)=1.24 v(inn)=1.24
 
 .control
 set num_threads=1

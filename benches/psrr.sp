@@ -1,6 +1,6 @@
 * psrr: supply rejection of VREF at 100 Hz with a 20 pF load (architecture.md, "Benches").
 * Hand-written. AC of 1 V on the supply source (10 ohm source resistance) at {vdd}; the core
-* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
+* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load.inc).
 *   psrr_100hz_db = -20 log10 |v(vref) / v(vs)| at 100 Hz
 * The live state is selected with .nodeset (benches/nodeset.inc); i0_na (the buffer's bias leg,
 * from the operating point) is printed, and below half of its nominal 10 nA no psrr_100hz_db
@@ -14,7 +14,7 @@ rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-.include load20p.inc
+.include load.inc
 
 .control
 set num_threads=1

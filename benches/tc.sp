@@ -1,6 +1,6 @@
 * tc: temperature coefficient of VREF by the box method, 0..70 C (architecture.md, "Benches").
 * Hand-written. DC sweep of temperature at the corner's supply {vdd} (through 10 ohm); the core
-* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load20p.inc).
+* drives the buffer, whose output carries 20 pF of the kit's MIM capacitors (load.inc).
 *   tc_ppm = (max VREF - min VREF) / (mean VREF * 70 K) * 1e6, over 0..70 C in 2.5 K steps
 * The live state of the self-biased generator is selected with .nodeset (benches/nodeset.inc);
 * i0_na (the buffer's bias leg, a unit copy of the generator's current) is printed as its
@@ -15,7 +15,7 @@ rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
 xbuf vbat 0 vptat vref vref ib qr_buf
-.include load20p.inc
+.include load.inc
 
 .control
 set num_threads=1
