@@ -32,19 +32,25 @@ def load(path):
     return d[:, 0], d[:, 1]
 
 
+def save(fig, ax, xlabel, ylabel, title, name):
+    """Label, grid and legend the axes, and write doc/plots/NAME."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name))
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for c in CORNERS:
         t, v = load(os.path.join(RUNS, "quotaref.sim.tc", "spec", "tc", c, "tc.txt"))
         ax.plot(t, v * 1e3, label=c)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("VREF (mV)")
-    ax.set_title("quotaref: VREF against temperature (tc bench, schematic)", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "vref_vs_temp.png"))
+    save(fig, ax, "temperature (C)", "VREF (mV)",
+         "quotaref: VREF against temperature (tc bench, schematic)", "vref_vs_temp.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for c in ("tt", "ss_cold"):
@@ -52,13 +58,8 @@ def main():
             t, v = load(os.path.join(RUNS, "quotaref.sim.startup", "spec", "startup", f"{c}_vdd_{vdd}", "startup.txt"))
             ax.plot(t * 1e3, v, label=f"{c}, {vdd} V")
     ax.axvline(2.0, color="k", lw=0.8, ls="--")
-    ax.set_xlabel("time (ms)")
-    ax.set_ylabel("VREF (V)")
-    ax.set_title("quotaref: start-up from a 10 us ramp into 20 pF (startup bench)", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "startup.png"))
+    save(fig, ax, "time (ms)", "VREF (V)",
+         "quotaref: start-up from a 10 us ramp into 20 pF (startup bench)", "startup.png")
 
 
 if __name__ == "__main__":
