@@ -69,7 +69,8 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   which is why the current does not rise.
 
 ## qr_igen: the first start-up did not start the generator
-- What: igen_start at tt, 2.5 and 3.6 V: final current 0.6 pA, the injector on for the whole run.
+- What: igen_start at tt, 2.5 and 3.6 V (signoff sim, schematic): final current 0.6 pA, the
+  injector on for the whole run.
 - Cause: the injector fed only ng (the gates of M3, M4 and the pc sink); the SCM's gate ns is
   fed only by its own PMOS unit, which is off while pg is high, so M1 stayed off and M4
   could not pull pg down.
@@ -91,8 +92,16 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
 
 ## qr_igen: I0 moved with the supply
 - What: I0 moved 1.6 % at tt from 2.5 to 3.6 V without an NMOS cascode on M4 (its drain on
-  pg, which follows vbat), and 5.7 % at ss_cold without a level shift in the M3 branch.
+  pg, which follows vbat), and 5.7 % at ss_cold without a level shift in the M3 branch
+  (design runs of qr_igen with its mirror load by op at both supply ends, schematic).
 - Cause: the drain conductance of M4 and M3's changing VDS.
 - Fix: cascode M4C (gate ns): 0.56 % at tt; level-shift diode MLS in the M3 branch: 2.8 %
   at ss_cold, 2.0 % in the final sizing. A level shift in the M2 branch left its cascode
   3 mV of VSD at ss_cold, 2.5 V, and was dropped.
+
+## CI: signoff ran on the locked limits file as if it were a configuration
+- What: the first clean-clone run of .ci/run ended in `make: *** [signoff] Error 1`, with
+  `SIGNOFF FAIL quotaref.limits` before the run of signoff/quotaref.toml.
+- Cause: the Makefile took every signoff/*.toml as a configuration, the included
+  quotaref.limits.toml too, which holds rows but no benches.
+- Fix: CONFIGS filters out *.limits.toml; the next clean-clone run exited 0 (SIGNOFF OPEN).
