@@ -1,4 +1,5 @@
-"""ACM equations: inversion level, SCM PTAT voltage, alpha of a stage. Hand-written.
+"""ACM equations: inversion level, the SCM's middle-node voltage and its slope, alpha of a
+stage. Hand-written.
 
 All voltages are normalised to the thermal voltage phi_t = k*T/q unless a name says volts.
 """
@@ -98,3 +99,22 @@ def scm_vx(temp_c, s1, s2, i_top, i_through, isq, n_s=1.0):
         raise ValueError(f"isq and n_s must be positive, got {isq!r}, {n_s!r}")
     i_f2 = float(i_top) / (isq * s2)
     return n_s * phi_t(temp_c) * scm_f(scm_alpha(s1, s2, i_through, i_top), i_f2)
+
+
+def scm_slope(alpha, i_f2):
+    """dF/dln(i_f2) of scm_f with every current of the SCM scaled together:
+    (sqrt(1 + alpha*i) - sqrt(1 + i))/2, from d uicm(i)/d ln(i) = (sqrt(1 + i) + 1)/2."""
+    a = float(alpha)
+    if not math.isfinite(a) or a <= 1.0:
+        raise ValueError(f"alpha must be a finite number above 1, got {alpha!r}")
+    i = _check_level(i_f2, "i_f2")
+    return (math.sqrt(1.0 + a * i) - math.sqrt(1.0 + i)) / 2.0
+
+
+def scm_g(temp_c, alpha, i_f2, n_s=1.0):
+    """Slope g = dVX/dln(I) in volts per e-fold of an SCM whose currents all scale with I, at
+    fixed I_SQ and n_s: n_s*phi_t*(sqrt(1 + alpha*i_f2) - sqrt(1 + i_f2))/2."""
+    n_s = float(n_s)
+    if not (math.isfinite(n_s) and n_s > 0):
+        raise ValueError(f"n_s must be positive, got {n_s!r}")
+    return n_s * phi_t(temp_c) * scm_slope(alpha, i_f2)

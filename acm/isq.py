@@ -1,24 +1,21 @@
-"""Specific current per square I_SQ and slope factor of the unit nfet W2 L8, from the kit's
-models with ngspice. Hand-written. Both fits return a dict with the two numbers the SCM
-equation VX = n_s*phi_t*F(alpha, i_f2) needs: 'isq' and 'n_s'.
+"""Specific current per square I_SQ and source slope factor n_s of a unit nfet_g5v0d10v5,
+fitted on the kit's models with ngspice. Hand-written.
 
-Source-referenced (extract_source, used for the SCM). The unit device, bulk at 0 and drain on
-its gate (saturated, as M2 of a stage), is swept in V_S at a grid of fixed V_G. ACM in
-saturation, with the source term scaled by a fitted slope factor n_s:
+Source-referenced fit (used for every SCM). The unit, bulk at 0 and drain on its gate
+(saturated, as M2 of a stage), is swept in V_S at a grid of fixed V_G, and
 
     I_D = I_SQ * S * i_f,    (V_P(V_G) - V_S) / (n_s * phi_t) = uicm(i_f)
 
-One I_SQ and one n_s are fitted to every curve at once, each curve with its own V_P, in volts
-of V_S over I_D/S = 1 nA .. 1 uA (i_f about 0.002 .. 2: M2 sits at i_f2 ~ 0.02, M1's forward
-level alpha*i_f2 at ~ 1). This is the relation an SCM stage lives on: M1 (source at bulk)
-and M2 (source at VX) share V_G, hence V_P, and VX = n_s*phi_t*(uicm(alpha*i_f2) - uicm(i_f2)).
-On these BSIM4 cards n_s is 1.50 / 1.49 / 1.45 at 0 / 27 / 70 C, not the ACM's ideal 1.
+is fitted with one I_SQ and one n_s for every curve and a V_P of its own, in volts of V_S
+over I_D/S = 1 nA .. 1 uA. This is the relation an SCM lives on, because M1 (source at bulk)
+and M2 (source at VX) share V_G and so V_P. On these BSIM4 cards n_s of the W2 L8 unit is
+1.50 / 1.49 / 1.45 at 0 / 27 / 70 C, not the ACM's ideal 1.
 
-Gate-referenced (extract_gate, kept to show why it is not used). The diode-connected device
-(source = bulk = 0) is swept in V_G and the ACM current with V_P = (V_G - VT0)/n,
-I_D = I_SQ*S*(i_f - i_r), (V_P - V_S,D)/phi_t = uicm(i_f,r), is fitted to ln I_D over
-I_D/S = 1 nA .. 3 uA. It fixes the gate slope n, not the source slope: for the SCM it implies
-n_s = 1 and predicts VX a third low (stage N = 4, P = 4, 10 nA: 109 mV, ngspice 163.8 mV).
+Gate-referenced fit (extract_gate). The diode-connected unit (source = bulk = 0) is swept in
+V_G and V_P = (V_G - VT0)/n is fitted to ln I_D over I_D/S = 1 nA .. 3 uA. It fixes the gate
+slope n, not the source slope, so for the SCM it implies n_s = 1 and predicts VX a third low
+(W2 L8, N = 4, P = 4, 10 nA: 109 mV against 163.8 mV in ngspice). It is kept for that
+comparison only.
 """
 import math
 
@@ -28,17 +25,19 @@ from scipy.optimize import least_squares
 from . import spice
 from .equations import level, phi_t, uicm_array
 
+UNIT = (spice.UNIT_W, spice.UNIT_L)
 VG_GRID = (0.80, 1.00, 0.025)     # stage gates at 10 nA: 0.81..0.91 V above bulk over 0..70 C
 VS_MAX, VS_STEP = 0.60, 0.005     # 121 source points a gate voltage
 FIT_LO, FIT_HI = 1e-9, 1e-6       # I_D/S window of the source fit, A
 
 
-def source_lines(vg_grid=VG_GRID):
-    """Netlist and control lines of the source sweep (nodes sg, sd, ss; unit device)."""
+def source_lines(vg_grid=VG_GRID, unit=UNIT):
+    """Netlist and control lines of the source sweep (nodes sg, sd, ss)."""
     lo, hi, st = vg_grid
     if not (0 < lo < hi and st > 0):
         raise ValueError(f"bad gate grid {vg_grid!r}")
-    net = ["vsg sg 0 0", "vsa sg sd 0", "vss ss 0 0", spice.nfet("msrc", "sd", "sg", "ss", "0")]
+    w, l = spice.unit_size(unit)
+    net = ["vsg sg 0 0", "vsa sg sd 0", "vss ss 0 0", spice.nfet("msrc", "sd", "sg", "ss", "0", w, l)]
     ctl = [f"dc vss 0 {VS_MAX} {VS_STEP} vsg {lo} {hi} {st}",
            "let src_id = abs(i(vsa))", "let src_vg = v(sg)", "wrdata src_sweep.txt src_id src_vg"]
     n_vg = int(round((hi - lo) / st)) + 1
@@ -47,7 +46,11 @@ def source_lines(vg_grid=VG_GRID):
 
 
 def fit_source(vs, idd, vg, temp_c, s=spice.UNIT_S, lo=FIT_LO, hi=FIT_HI):
-    """Fit (I_SQ, n_s) shared by all fixed-V_G curves, V_P per curve; residual in V_S, volts."""
+    """Fit (I_SQ, n_s) shared by all fixed-V_G curves, V_P per curve; residual in V_S, volts.
+    s is the aspect ratio W/L of the swept unit."""
+    s = float(s)
+    if not (math.isfinite(s) and s > 0):
+        raise ValueError(f"aspect ratio must be positive, got {s!r}")
     vs, idd, vg = (np.asarray(x, float) for x in (vs, idd, vg))
     if not (vs.shape == idd.shape == vg.shape and vs.ndim == 1):
         raise ValueError("source sweep: V_S, I_D and V_G must be arrays of one length")
@@ -75,45 +78,47 @@ def fit_source(vs, idd, vg, temp_c, s=spice.UNIT_S, lo=FIT_LO, hi=FIT_HI):
             "max_v": float(np.max(np.abs(r))), "points": int(r.size), "temp_c": float(temp_c)}
 
 
-def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True):
-    """Run the source sweep and, in the same deck, the op of one-stage checks.
+def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True, unit=UNIT,
+                   vg_grid=VG_GRID):
+    """Run the source sweep of the unit (W, L) and, in the same deck, the op of one-stage checks.
 
-    stages: (N, P, i_top, i_through) tuples; each becomes one SCM stage of unit devices with
+    stages: (N, P, i_top, i_through) tuples; each becomes one SCM stage of the unit with
     bulk = M1 source = 0, i_top into its gate, i_through into its middle node.
     Returns (fit, [{'vx': V, 'vg': V, 'isat0': A} for each stage]); isat0 is the current of one
     unit at the stage's V_G, saturated, source at bulk (M1's forward current per unit, DIBL
     aside); fit is None with sweep=False (op only).
     """
-    lines = ["* ACM: source-referenced sweep of the unit nfet W2 L8 (bulk 0, drain = gate), SCM stages"]
+    w, l = spice.unit_size(unit)
+    lines = [f"* acm source-referenced sweep of nfet_g5v0d10v5 W{w:g} L{l:g}, bulk 0, drain on gate"]
     lines += spice.header(corner, temp_c, root)
     op = []
     for k, (n, p, i_top, i_thr) in enumerate(stages):
         if not (math.isfinite(i_top) and i_top > 0 and math.isfinite(i_thr) and i_thr >= 0):
             raise ValueError(f"stage {k}: i_top must be > 0 and i_through >= 0, got {i_top!r}, {i_thr!r}")
-        lines += spice.stage_lines(f"c{k}", f"cg{k}", f"cx{k}", "0", "0", n, p)
+        lines += spice.stage_lines(f"c{k}", f"cg{k}", f"cx{k}", "0", "0", n, p, (w, l))
         lines += [f"ict{k} 0 cg{k} {float(i_top):.6e}", f"icx{k} 0 cx{k} {float(i_thr):.6e}",
                   # probe: one unit at the stage's V_G, saturated (drain = gate), source at bulk
                   f"ep{k} pg{k} 0 cg{k} 0 1", f"vp{k} pg{k} pd{k} 0",
-                  spice.nfet(f"mp{k}", f"pd{k}", f"pg{k}", "0", "0")]
+                  spice.nfet(f"mp{k}", f"pd{k}", f"pg{k}", "0", "0", w, l)]
         op += [f'echo "chk{k}_vx = $&v(cx{k})"', f'echo "chk{k}_vg = $&v(cg{k})"',
                f'echo "chk{k}_isat0 = $&i(vp{k})"']
     if not (sweep or stages):
         raise ValueError("nothing to run: no sweep and no stage")
-    net, ctl, npts = source_lines() if sweep else ([], [], 0)
+    net, ctl, npts = source_lines(vg_grid, (w, l)) if sweep else ([], [], 0)
     control = [".control", "set num_threads=1"] + (["op"] + op if stages else []) + ctl
     out, files = spice.run("\n".join(lines + net + control + [".endc", ".end"]) + "\n",
                            ["src_sweep.txt"] if sweep else [])
     fit = None
     if sweep:
         data = spice.read_table(files["src_sweep.txt"], 4, npts)  # columns V_S, I_D, V_S, V_G
-        fit = fit_source(data[:, 0], data[:, 1], data[:, 3], temp_c)
-        fit["corner"] = corner
+        fit = fit_source(data[:, 0], data[:, 1], data[:, 3], temp_c, w / l)
+        fit.update({"corner": corner, "unit": (w, l)})
     q = ("vx", "vg", "isat0")
     vals = spice.read_values(out, [f"chk{k}_{x}" for k in range(len(stages)) for x in q])
     return fit, [{x: vals[f"chk{k}_{x}"] for x in q} for k in range(len(stages))]
 
 
-# --- gate-referenced extraction (not used for the SCM) --------------------------------------
+# gate-referenced fit
 
 def fit_gate(vg, idd, temp_c, s=spice.UNIT_S, lo=1e-9, hi=3e-6):
     """Fit (I_SQ, n, VT0) of the diode-connected device on ln I_D over I_D/S in [lo, hi]."""
@@ -135,15 +140,16 @@ def fit_gate(vg, idd, temp_c, s=spice.UNIT_S, lo=1e-9, hi=3e-6):
             "rms_ln": float(np.sqrt(np.mean(r * r))), "points": int(r.size), "temp_c": float(temp_c)}
 
 
-def extract_gate(corner="tt", temp_c=27.0, root=None):
-    """Sweep the diode-connected unit device in V_G (0..2 V) and fit it; returns the fit."""
-    lines = ["* ACM: gate-referenced sweep of the diode-connected unit nfet W2 L8"]
+def extract_gate(corner="tt", temp_c=27.0, root=None, unit=UNIT):
+    """Sweep the diode-connected unit in V_G (0..2 V) and fit it; returns the fit."""
+    w, l = spice.unit_size(unit)
+    lines = [f"* acm gate-referenced sweep of the diode-connected nfet_g5v0d10v5 W{w:g} L{l:g}"]
     lines += spice.header(corner, temp_c, root)
-    lines += ["vg g 0 0", "va g d 0", spice.nfet("m", "d", "g", "0", "0"),
+    lines += ["vg g 0 0", "va g d 0", spice.nfet("m", "d", "g", "0", "0", w, l),
               ".control", "set num_threads=1", "dc vg 0 2.0 0.005",
               "let id = abs(i(va))", "wrdata gate_sweep.txt id", ".endc", ".end"]
     _, files = spice.run("\n".join(lines) + "\n", ["gate_sweep.txt"])
     data = spice.read_table(files["gate_sweep.txt"], 2, 401)
-    fit = fit_gate(data[:, 0], data[:, 1], temp_c)
-    fit["corner"] = corner
+    fit = fit_gate(data[:, 0], data[:, 1], temp_c, w / l)
+    fit.update({"corner": corner, "unit": (w, l)})
     return fit

@@ -1,20 +1,24 @@
-"""V_EB of the kit's vertical pnp from its model card. Hand-written.
+"""V_EB of the kit's vertical pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) from its
+Gummel-Poon card. Hand-written.
 
-The card (sky130_fd_pr__pnp_05v5_W3p40L3p40 in the kit's combined models_bjt.spice) is a
-Gummel-Poon level-1 pnp. With base and collector at ground the emitter current is
+With base and collector at ground the emitter current of one unit is
 
-    I_E = I_C + I_B = IS(T)*e^(V/(NF*phi_t)) * (1/q_b + 1/BF(T)) + ISE(T)*e^(V/(NE*phi_t))
+    I_E = IS(T)*(e^(V/(NF*phi_t)) - 1)*(1/q_b + 1/BF(T)) + ISE(T)*(e^(V/(NE*phi_t)) - 1)
 
-where q_b = 1/(1 - V/VAR) is the base-charge factor of the reverse Early voltage (V_BC = 0,
-high injection far away at nA), and with ngspice's temperature laws (TN = the card's TREF):
+where 1/q_b = 1 - V/VAR (reverse Early effect at V_BC = 0; high injection is far away at nA),
+with ngspice's temperature laws (TN = the card's TREF):
+
     f      = EG/phi_t(T) * (T/TN - 1) + XTI*ln(T/TN)
     IS(T)  = IS * e^f
     BF(T)  = BF * (T/TN)^XTB
     ISE(T) = ISE * e^(f/NE) / (T/TN)^XTB
-The card is read from the kit at run time; only its numbers are used, at the typical corner
-(the corner multipliers of the resistor/well parameters are 1 there).
+
+and delta V_EB of two sites is the difference of their V_EB from that law, so it rises above
+phi_t*ln(ratio of densities) where the ISE term carries part of the current. The card is read
+from the kit at run time, at its typical numbers (every corner multiplier 1, no mismatch).
 """
 import math
+import numbers
 import os
 import re
 
@@ -25,6 +29,10 @@ from .equations import phi_t
 CARD_FILE = "sky130A/libs.tech/combined/continuous/models_bjt.spice"
 CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 NEEDED = ("is", "bf", "ise", "ne", "nf", "xti", "xtb", "eg", "tref", "var")
+
+
+def _real(v):
+    return isinstance(v, numbers.Real) and not isinstance(v, bool)
 
 
 def _num(expr, factors):
@@ -64,6 +72,23 @@ def load_card(pdk_root=None):
         return read_card(f.read())
 
 
+def check_card(card):
+    """The NEEDED numbers of a card, finite, with IS, BF, NE, NF and VAR positive, ISE >= 0."""
+    missing = [k for k in NEEDED if k not in card]
+    if missing:
+        raise ValueError(f"card lacks {', '.join(missing)}")
+    for k in NEEDED:
+        v = card[k]
+        if not (_real(v) and math.isfinite(v)):
+            raise ValueError(f"card value {k} = {v!r} is not a finite number")
+    for k in ("is", "bf", "ne", "nf", "var"):
+        if card[k] <= 0:
+            raise ValueError(f"card value {k} must be positive, got {card[k]!r}")
+    if card["ise"] < 0:
+        raise ValueError(f"card value ise must be zero or positive, got {card['ise']!r}")
+    return card
+
+
 def emitter_current(v, temp_c, card):
     t, tn = temp_c + 273.15, card["tref"] + 273.15
     vt = phi_t(temp_c)
@@ -73,15 +98,28 @@ def emitter_current(v, temp_c, card):
     bf_t = card["bf"] * r ** card["xtb"]
     ise_t = card["ise"] * math.exp(f / card["ne"]) / r ** card["xtb"]
     inv_qb = 1.0 - v / card["var"]
-    return (is_t * math.exp(v / (card["nf"] * vt)) * (inv_qb + 1 / bf_t)
-            + ise_t * math.exp(v / (card["ne"] * vt)))
+    return (is_t * math.expm1(v / (card["nf"] * vt)) * (inv_qb + 1 / bf_t)
+            + ise_t * math.expm1(v / (card["ne"] * vt)))
+
+
+def _units(units):
+    if not (_real(units) and math.isfinite(units) and units >= 1 and int(units) == units):
+        raise ValueError(f"units must be a whole number >= 1, got {units!r}")
+    return int(units)
 
 
 def veb(i_e, temp_c, card, units=1):
     """V_EB (volts) of `units` parallel W3p40L3p40 devices carrying i_e in all at temp_c."""
-    if not (math.isfinite(i_e) and i_e > 0) or units < 1:
-        raise ValueError(f"emitter current must be positive and units >= 1: {i_e!r}, {units!r}")
-    return brentq(lambda v: emitter_current(v, temp_c, card) * units - i_e, 0.0, 1.5, xtol=1e-9)
+    units = _units(units)
+    if not (_real(i_e) and math.isfinite(i_e) and i_e > 0):
+        raise ValueError(f"emitter current must be positive, got {i_e!r}")
+    check_card(card)
+    return brentq(lambda v: emitter_current(v, temp_c, card) * units - i_e, 0.0, 1.5, xtol=1e-12)
+
+
+def delta_veb(i_a, units_a, i_b, units_b, temp_c, card):
+    """V_EB(i_a on units_a) - V_EB(i_b on units_b) in volts; i_a, i_b are site totals."""
+    return veb(i_a, temp_c, card, units_a) - veb(i_b, temp_c, card, units_b)
 
 
 def veb_slope(i_e, temp_c, card, units=1, i_exponent=0.0, dt=1.0):

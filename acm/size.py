@@ -1,11 +1,7 @@
-"""Sizing command for the quotaref SCM PTAT stack (qr_scm). Hand-written.
+"""Sizing of the quotaref SCM PTAT stack (qr_scm) by the ACM. Hand-written.
 
-    python3 -m acm.size                    size N_1..N_4, then simulate each sized stage alone
-    python3 -m acm.size --stack 3 4 6 10   the same table for a given stack
-    options: --target ptat (the plan's rule, below), --no-check, --i0, --legs, --iq, --p, --law
-
-Stage k (qr_scm; unit nfet W2 L8, M2 = P parallel units, M1 = N_k series units, bulk = M1
-source, legs I_k into the gates, so S2/S1 = P*N_k):
+Stage k (unit nfet W2 L8, M2 = P parallel units, M1 = N_k series units, bulk = M1 source,
+legs I_k into the gates, so S2/S1 = P*N_k):
 
     alpha_k = 1 + P*N_k*(1 + sum_{j>k} I_j / I_k)
     i_f2k   = I_k / (I_SQ(T) * P * W/L)
@@ -16,13 +12,13 @@ and every current ~ T^law (law 0.7: I_SQ ~ mu*T^2 with UTE -1.30, and the genera
 is c*I_SQ*S). V_EB is the kit's pnp card at I_E = I_1 + .. + I_4 + I_q (pnp.py).
 
 Target 'slope' (default): d(sum VX)/dT = -dV_EB/dT at 27 C. Target 'ptat': sum VX =
--T*dV_EB/dT, which holds only if every VX is PTAT; on the kit it is not, because n_s falls
+-T*dV_EB/dT, which holds only if every VX is PTAT. On the kit it is not, because n_s falls
 with T (1.50 at 0 C, 1.45 at 70 C), so a 'ptat' stack is left with a negative slope.
-The stages are sized from the bottom: each takes an equal share of what is left, N_k is
+The stages are sized from the bottom. Each takes an equal share of what is left, N_k is
 rounded to whole units and its rounding is carried to the stages above.
-Known model error (tests/test_acm.py): the ACM VX is about 3 % (5 mV) below ngspice per stage,
-because the kit's triode M1 carries ~12 % less than the ACM's i_r1 = i_f2 gives; its dVX/dT is
-within 2 % of ngspice's. The check columns are the stages simulated alone.
+The ACM VX is about 3 % (5 mV) below ngspice per stage, because the kit's triode M1 carries
+about 12 % less than the ACM's i_r1 = i_f2 gives. Its dVX/dT is within 2 % of ngspice's. The
+check columns are the stages simulated alone.
 """
 import argparse
 import math

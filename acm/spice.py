@@ -1,10 +1,9 @@
-"""ngspice runs for the ACM scripts: device lines, decks of one SCM stage, the run itself and
-the parsing of its output. Hand-written.
+"""ngspice runs for the ACM scripts. Hand-written.
 
-Every run is `ngspice -b` in a fresh temporary folder, with the kit's combined models and
-`set num_threads=1`. Every MOS is the unit nfet_g5v0d10v5 W = 2 um, L = 8 um of the SCM stack
-(architecture.md), written with its junction areas and perimeters (0.29 um diffusion).
-Output that is missing, short, or not numbers raises RuntimeError.
+Every run is `ngspice -b` in a fresh temporary folder with its own .spiceinit (one thread,
+ngbehavior=hsa as in the sign-off runs) and the kit's combined models. Every MOS is a unit
+nfet_g5v0d10v5 with its junction areas and perimeters (0.29 um diffusion), by default the
+W2 L8 unit of the SCM stack.
 """
 import math
 import os
@@ -16,8 +15,9 @@ import numpy as np
 
 LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-UNIT_W, UNIT_L = 2.0, 8.0      # the one unit device of every SCM stage, um
-UNIT_S = UNIT_W / UNIT_L       # its aspect ratio
+UNIT_W, UNIT_L = 2.0, 8.0      # unit of every SCM stage, um
+UNIT_S = UNIT_W / UNIT_L
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -37,23 +37,52 @@ def header(corner, temp_c, root=None):
     return [f".lib {lib} {corner}", f".option temp={t}"]
 
 
+def unit_size(unit):
+    """(W, L) in um of a unit device, both positive and finite."""
+    try:
+        w, l = (float(x) for x in unit)
+    except (TypeError, ValueError) as e:
+        raise ValueError(f"a unit is (W, L) in um, got {unit!r}") from e
+    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+        raise ValueError(f"a unit is (W, L) in um, both positive, got {unit!r}")
+    return w, l
+
+
 def nfet(name, d, g, s, b, w=UNIT_W, l=UNIT_L):
     """One nfet_g5v0d10v5 instance line with its junction geometry."""
+    w, l = unit_size((w, l))
     a, p = w * 0.29, 2 * (w + 0.29)
     return (f"x{name} {d} {g} {s} {b} {NFET} W={w} L={l} "
             f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
 
 
-def stage_lines(tag, gate, x, src, bulk, n_series, p_parallel):
-    """One SCM stage of unit devices: M2 = p_parallel units from gate/drain `gate` to `x`,
-    M1 = n_series units in series from `x` down to `src`, every gate on `gate`, every bulk on
-    `bulk`."""
+def stage_lines(tag, gate, x, src, bulk, n_series, p_parallel, unit=(UNIT_W, UNIT_L)):
+    """One SCM stage: M2 = p_parallel units from `gate` (its drain too) to `x`, M1 = n_series
+    units in series from `x` down to `src`, every gate on `gate`, every bulk on `bulk`."""
     n, p = int(n_series), int(p_parallel)
     if n != n_series or p != p_parallel or n < 1 or p < 1:
         raise ValueError(f"unit counts must be whole and >= 1: N = {n_series!r}, P = {p_parallel!r}")
-    lines = [nfet(f"m2_{tag}_{j}", gate, gate, x, bulk) for j in range(p)]
+    w, l = unit_size(unit)
+    lines = [nfet(f"m2_{tag}_{j}", gate, gate, x, bulk, w, l) for j in range(p)]
     nodes = [x] + [f"n_{tag}_{j}" for j in range(1, n)] + [src]
-    lines += [nfet(f"m1_{tag}_{j}", nodes[j], gate, nodes[j + 1], bulk) for j in range(n)]
+    lines += [nfet(f"m1_{tag}_{j}", nodes[j], gate, nodes[j + 1], bulk, w, l) for j in range(n)]
+    return lines
+
+
+def scm_lines(tag, gate, x, src, bulk, m1, m2, unit=(UNIT_W, UNIT_L)):
+    """An SCM of units: M2 and M1 each as (parallel paths, units in series), M2 from `gate`
+    (its drain too) to `x`, M1 from `x` down to `src`, every gate on `gate`, every bulk on
+    `bulk`."""
+    w, l = unit_size(unit)
+    lines = []
+    for name, (top, bottom), paths in (("m2", (gate, x), m2), ("m1", (x, src), m1)):
+        p, n = (int(v) for v in paths)
+        if tuple(paths) != (p, n) or p < 1 or n < 1:
+            raise ValueError(f"{name}: unit counts must be whole and >= 1, got {paths!r}")
+        for j in range(p):
+            nodes = [top] + [f"{name}_{tag}_{j}_{k}" for k in range(1, n)] + [bottom]
+            lines += [nfet(f"{name}_{tag}_{j}_{k}", nodes[k], gate, nodes[k + 1], bulk, w, l)
+                      for k in range(n)]
     return lines
 
 
@@ -62,6 +91,8 @@ def run(deck_text, outputs=(), timeout=300):
     with tempfile.TemporaryDirectory(prefix="acm_ngspice_") as d:
         with open(os.path.join(d, "deck.sp"), "w") as f:
             f.write(deck_text)
+        with open(os.path.join(d, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
         try:
             r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True,
                                text=True, timeout=timeout)

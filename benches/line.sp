@@ -26,8 +26,10 @@ let vavg = mean(v(vref))
 let line_pct_per_v = (vmax - vmin) / (vavg * 1.1) * 100
 let i0_na = minimum(i(vmib)) * 1e9
 echo "i0_na = $&i0_na"
-echo "vref_2v5_v = $&v(vref)[0]"
-echo "vref_3v6_v = $&v(vref)[22]"
+let vref_2v5_v = v(vref)[0]
+let vref_3v6_v = v(vref)[22]
+echo "vref_2v5_v = $&vref_2v5_v"
+echo "vref_3v6_v = $&vref_3v6_v"
 if i0_na > 5
   echo "line_pct_per_v = $&line_pct_per_v"
 else

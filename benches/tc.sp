@@ -28,8 +28,12 @@ let vavg = mean(v(vref))
 let tc_ppm = (vmax - vmin) / (vavg * 70) * 1e6
 let i0_na = minimum(i(vmib)) * 1e9
 echo "i0_na = $&i0_na"
-echo "vref_0c_v = $&v(vref)[0]"
-echo "vref_70c_v = $&v(vref)[28]"
+let vref_0c_v = v(vref)[0]
+let vref_27c_v = v(vref)[11]
+let vref_70c_v = v(vref)[28]
+echo "vref_0c_v = $&vref_0c_v"
+echo "vref_27c_v = $&vref_27c_v"
+echo "vref_70c_v = $&vref_70c_v"
 if i0_na > 5
   echo "tc_ppm = $&tc_ppm"
 else

@@ -1,20 +1,11 @@
-* qr_core: the drawn unit of quotaref (architecture.md, "Blocks and ports"). Hand-written.
-* Generator, cascoded PMOS mirror, SCM PTAT stack and pnp array. Ports: vbat vss vptat ib.
-*   vptat = VEB(Q) + VX1 + VX2 + VX3 + VX4, about 1.24 V; ib = a 10 nA mirror leg (drain)
-*   for the buffer's bias diode.
-* The leaf cells are xschem schematics (xschem/*.sch); signoff supplies their netlists.
-* cwire_* are estimated wire loads of the long nets before layout (metal over field, about
-* 0.1 fF/um, lengths from the planned floor plan); remove them once the core is drawn and
-* extracted.
+* qr_core
 .subckt qr_core vbat vss vptat ib
-xigen vbat vss pg pc qr_igen
+xigen vbat vss pg pc e1 en qr_igen
 xmir  vbat pg pc i1 i2 i3 i4 bot ib qr_mirror
-xscm  vbat i1 i2 i3 i4 bot vptat qr_scm
-xpnp  bot vss qr_pnp
-* the mirror's direct pnp leg iq joins the stack bottom: the pnp carries i1..i4 + iq = 50 nA
-* wire loads: pg and pc run along the mirror row (~300 um each); the legs i1..i4 from the
-* mirror to the stage gates (~150 um); bot from the stack to the pnp array (~100 um);
-* vptat from the stack to the buffer (~200 um).
+xscm  vbat i1 i2 i3 i4 bot x1 x2 x3 vptat qr_scm
+xpnp  bot e1 en vss qr_pnp
+
+* estimated wire loads until the core is extracted
 cwire_pg    pg    vss 30f
 cwire_pc    pc    vss 30f
 cwire_i1    i1    vss 15f
@@ -22,5 +13,13 @@ cwire_i2    i2    vss 15f
 cwire_i3    i3    vss 15f
 cwire_i4    i4    vss 15f
 cwire_bot   bot   vss 10f
+cwire_e1    e1    vss 10f
+cwire_en    en    vss 10f
 cwire_vptat vptat vss 20f
+
+* p-well to deep n-well junctions of the four stages, estimated from the drawn wells
+cwell_1 vbat bot 185f
+cwell_2 vbat x1 210f
+cwell_3 vbat x2 260f
+cwell_4 vbat x3 361f
 .ends qr_core

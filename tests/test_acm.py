@@ -1,13 +1,5 @@
-"""Tests of acm/, the ACM sizing of the SCM PTAT stack. Hand-written.
-
-a. The ACM equations against hand-worked cases (numbers typed in, derivations in comments).
-b. One SCM stage in ngspice at tt, 27 C, with the kit's models, against the ACM prediction
-   (one deck: the extraction sweep plus one op; about 6 s).
-c. Missing or garbled inputs raise.
-Run: cd /work/main && python3 -m pytest -q tests/test_acm.py
-"""
+"""Tests of the ACM sizing of the SCM PTAT stack in acm/. Hand-written."""
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -23,7 +15,7 @@ T300 = 300.0 - 273.15          # 300 K in C
 PHI_300 = 0.0258520            # k*300/q = 1.380649e-23*300/1.602176634e-19 V
 
 
-# --- a. hand-worked cases ---------------------------------------------------------------
+# hand-worked cases
 
 def test_thermal_voltage():
     assert phi_t(T300) == pytest.approx(PHI_300, rel=1e-5)
@@ -76,25 +68,24 @@ def test_pnp_hand_case():
     #   the ISE term then carries ~0.84 nA (1.7 %), which lowers V_EB by ~0.44 mV: 0.6011 V.
     card = pnp.load_card()
     assert pnp.veb(50e-9, 27.0, card) == pytest.approx(0.6011, abs=3e-4)
-    # the slope the architecture quotes, about -2.15 mV/K at 50 nA (bias ~T^0.5: -2.139)
+    # about -2.15 mV/K at 50 nA with the bias ~T^0.5 (-2.139)
     assert pnp.veb_slope(50e-9, 27.0, card, i_exponent=0.5) == pytest.approx(-2.15e-3, abs=0.03e-3)
 
 
-def test_design_review_figure():
-    # R2: F = 6.25 per stage at 300 K, 50 nA. It applies to the ideal ACM (n_s = 1) under the
-    # PTAT rule sum VX = -T*dV_EB/dT with the plan's bias law (I ~ T^0.5):
+def test_ideal_acm_stage_figure():
+    # F = 6.25 per stage at 300 K, 50 nA holds for the ideal ACM (n_s = 1) under the PTAT rule
+    # sum VX = -T*dV_EB/dT with the bias ~T^0.5:
     #   4 stages * 6.25 * 25.852 mV = 0.6463 V = 300 K * 2.154 mV/K.
     # The card gives -2.139 mV/K there: F = 300.15*2.139e-3/(4*25.865e-3) = 6.21 (0.7 % off).
     assert 4 * 6.25 * PHI_300 == pytest.approx(0.6463, abs=1e-4)
     r = size.pnp_target([10e-9] * 4, 10e-9, law=0.5)
     assert r["ptat"] / (4 * phi_t(27.0)) == pytest.approx(6.25, abs=0.06)
     # On the kit it does not apply as it stands: the source slope factor n_s ~ 1.49 makes the
-    # F a stage needs 6.25/1.49 = 4.2, and n_s falling with T breaks the PTAT rule (NOTES).
+    # F a stage needs 6.25/1.49 = 4.2, and n_s falling with T breaks the PTAT rule.
 
 
-# --- b. one SCM stage in ngspice ----------------------------------------------------------
+# one SCM stage in ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_stage_against_ngspice():
     # Stage 2 of the stack: N = 4, P = 4 (unit W2 L8), 10 nA into the gate, 20 nA injected at
     # x, so 30 nA through M1; bulk = M1 source = 0; tt, 27 C.
@@ -125,7 +116,7 @@ def test_stage_against_ngspice():
     assert acm / n_s < sim - 40e-3
 
 
-# --- c. missing or garbled input ---------------------------------------------------------
+# missing or garbled input
 
 @pytest.mark.parametrize("call", [
     lambda: uicm(-1.0), lambda: uicm(float("nan")), lambda: uicm(0.0), lambda: level(float("nan")),
@@ -143,6 +134,11 @@ def test_stage_against_ngspice():
     lambda: isq.extract_source("tt", 27.0, stages=[(4, 4, -10e-9, 0.0)]),
     lambda: isq.extract_source("tt", 27.0, stages=[(4, 4, 10e-9, float("nan"))]),
     lambda: isq.extract_source("tt", 27.0, stages=[(0, 4, 10e-9, 0.0)]),
+    lambda: pnp.veb(50e-9, 27.0, pnp.load_card(), units=2.5),
+    lambda: spice.nfet("m", "d", "g", "s", "b", 1.0, float("nan")),
+    lambda: spice.stage_lines("a", "g", "x", "0", "0", 4, 4, unit=(0.0, 20.0)),
+    lambda: isq.extract_source("tt", 27.0, unit=(1.0, -20.0)),
+    lambda: isq.fit_source([0.0, 0.1], [1e-8, 1e-9], [0.9, 0.9], 27.0, s=0.0),
     lambda: size.Model([]),
     lambda: size.Model([{"temp_c": 27.0, "isq": 4e-7, "n_s": 1.5}, {"temp_c": 27.0, "isq": 4e-7, "n_s": 1.4}]),
     lambda: size.Model([{"temp_c": 27.0, "isq": float("nan"), "n_s": 1.5}]),

@@ -42,7 +42,7 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
 - What: the netlists of the generated leaf cells had every PMOS's drain on the vbat side.
 - Cause: the kit's pfet symbol has its source on top and its drain below, the reverse of the
   nfet; the generator used the nfet's pin map for both.
-- Fix: a pin map per symbol in tools/gen_cells.py (and tools/gen_buf.py). Simulation was not
+- Fix: a pin map per symbol in tools/gen_cells.py (and in the buffer generator, since replaced by the drawn qr_buf.sch). Simulation was not
   affected (ad = as, pd = ps), reading and LVS were.
 
 ## qr_scm: the stack sized by the PTAT rule leaves VREF falling with temperature
@@ -105,3 +105,32 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
 - Cause: the Makefile took every signoff/*.toml as a configuration, the included
   quotaref.limits.toml too, which holds rows but no benches.
 - Fix: CONFIGS filters out *.limits.toml; the next clean-clone run exited 0 (SIGNOFF OPEN).
+
+## qr_igen, revision 2: the generator's supply rejection at ss_cold
+- What: I0 rose 16 % from 2.5 to 3.6 V at ss_cold (1 % at tt), in scratch runs of qr_igen
+  with the delta VEB loop.
+- Cause: MB's drain sat on pg, which follows vbat, and the W4 L2 cascodes lost their output
+  resistance at ss: the A to B branch ratio moved by 3.5 %.
+- Fix: NMOS cascodes MAC and MBC on ns in one p-well tied to db, so MA and MB see one drain
+  voltage, and W8 L4 PMOS cascodes: 1.0 % at ss_cold.
+
+## qr_igen, revision 2: ratioed devices of different widths
+- What: with MA as one W60 device against MB W20, or M2G W4 against M1G W8, the loop had no
+  crossing in the broken-loop sweep.
+- Cause: the narrow-width and bin dependence of VT moves the density ratio of devices of
+  different widths.
+- Fix: every ratio is a count of one unit (MA three W20 L20, MB and MS one each; M2G and M1G
+  of W4 L20).
+
+## qr_igen, revision 2: start-up
+- What: a pg pull-down in the start-up turned the sense copy on at once, so the detector
+  released at 1.0..1.4 V of a slow ramp and the generator stayed at 17..40 pA (igen_slow,
+  ss_cold and fs_cold). Injecting strongly into ns starved MB (x rose to 0.9 V) and gave a DC
+  state with the injectors on (tc at ff_hot, line at ss_cold printed no figure). After a
+  brown-out to 1.2 V the detector held u low and the loop restarted by itself in 1.6..3.9 ms.
+- Cause: the detector reads the sense copy on pg, and the start-up's own pull-down of pg made
+  it read a live loop; the ns injection raises x through M2G.
+- Fix: injection on the NMOS side only: MINJ0 (W0.5 L8) into ng, and a weak MINJ1..12 (L240)
+  into ns; the inverter's pull-down is three series W0.5 L4 against a W2 L1 pull-up, and a
+  100 um2 MOS capacitor on st keeps the injectors on after a supply step. igen_startup,
+  igen_slow and igen_brownout are met at every corner.
