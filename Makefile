@@ -8,7 +8,7 @@ PYTHON   ?= python3
 # The configurations: every signoff/*.toml but the locked limits, which quotaref.toml includes.
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff main sims plots clean
+.PHONY: all deps netlists test pytest signoff main sims plots clean
 
 all: netlists
 
@@ -23,7 +23,11 @@ build/xschem/%.spice: xschem/%.sch
 
 # The tests (README, "Tests"): netlists from source, pytest, then `signoff run` whole on each
 # configuration in signoff/, then the pending list. The exit status is signoff's.
-test: netlists pytest signoff
+test: deps netlists pytest signoff
+
+# the Python packages the tests and plots use
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 pytest:
 	$(PYTHON) -m pytest -q tests

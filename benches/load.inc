@@ -1,8 +1,5 @@
-* The buffer's load (architecture.md, "Benches"): {cload}, 20 pF unless a row sets it, as 12
-* equal kit MIM capacitors on vref (sky130_fd_pr__cap_mim_m3_1, W and L in um, at most
-* 30 x 30 um a device; C = 2 fF/um2 * (W + 0.15) * (L + 0.15) at the nominal cap corner), side
-* sqrt(cload/12/2 fF) - 0.15 um: 6.3 um at 1 pF, 28.7 um at 20 pF (valid for 0.11..21.8 pF).
-* Hand-written; included by the benches.
+* buffer load: {cload} as twelve equal kit MIM capacitors, 20 pF unless a row sets it
+* side sqrt(cload/12/2 fF) - 0.15 um: 6.3 um at 1 pF, 28.7 um at 20 pF
 .param cload=20e-12
 xcl1 vref 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}
 xcl2 vref 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/24e-15)-0.15} l={sqrt(cload/24e-15)-0.15}

@@ -1,11 +1,4 @@
-* op: quotaref operating point (architecture.md, "Benches"). Hand-written.
-* VBAT rises from 0 to {vdd} in 10 us through 10 ohm; the core (spice/qr_core.spice) drives
-* the buffer, whose output carries 20 pF of the kit's MIM capacitors (load.inc). The operating point is taken
-* from the transient (a self-biased generator has a zero-current solution; toolnotes.md), as
-* averages over the last 0.5 ms of 5 ms: vref_v, idd_na (current from the supply) and i0_na
-* (the buffer's bias leg, a unit copy of the generator's current, through the ammeter vmib).
-* A generator below half of its nominal 10 nA prints no figures (signoff fails the run) and a
-* note saying why (design review R4).
+* op: operating point of quotaref after a 10 us supply ramp
 .include ../spice/qr_core.spice
 
 vsup vs 0 pwl(0 0 10u {vdd})

@@ -1,10 +1,10 @@
 Design review: findings and their cover
 =======================================
 
-The plan (architecture.md of the project brief) was reviewed before design; the findings are
+The plan was reviewed before design and again for the generator's revision; the findings are
 kept here as a table: the failing case, its severity, the fix, the test or run that covers it,
 and its result so far. "Result" names the run that gave it; "open" means not run yet.
-Second-round cases are numbered S1.. after the first round's R1..R9.
+Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,38 @@ Second-round cases are numbered S1.. after the first round's R1..R9.
      - met at every corner, both supply ends (see R3). At 1.2 V the generator is starved,
        not dead, so the brown-out row shows recovery; the restart from zero with the kick
        spent is the slow-ramp row
+   * - V1
+     - The slope g of the generator's SCM is small (under 35 mV per e-fold at 3 phi_t of
+       delta VEB), so its offsets become large errors in I0.
+     - serious
+     - delta VEB of 3.9 phi_t (Q1 at 4 I0 against 24 units at 2 I0); g printed by
+       ``python3 -m acm.gen`` and measured with a 1 mV offset in MB's source.
+     - acm.gen; scratch runs recorded in doc/attempts/tc-3.md
+     - g about 20 mV per e-fold at 27 C (scratch broken-loop runs, schematic)
+   * - V2
+     - sigma(dV) of the loop gives sigma(I0)/I0 of 5..7 % or worse with 100 um2 devices.
+     - serious
+     - 160 um2 PMOS units a branch, W20 L20 pair units (400 um2), M1G of 18 W4 L20 units.
+     - vref_sigma row; doc/runs/igen_law.txt (30 samples of the generator)
+     - vref_sigma 0.54 % met; sigma(I0)/I0 7.3 % through one leg, over the 7 % budget (pending)
+   * - V3
+     - delta VEB at low current density is short of PTAT on the kit's card.
+     - serious
+     - The 24 units carry 0.85 nA each; acm.pnp.delta_veb uses the card's whole
+       emitter-current law, tested against a hand-worked case.
+     - tests/test_acm_gen.py; tc row
+     - tc met at every corner, 34..53 ppm/C (signoff run in README.md)
+   * - V4
+     - The correction the generator applies is not the one the stack needs.
+     - serious
+     - The SCM's inversion level chosen by the tc bench at every corner, not by a replica
+       argument.
+     - tc and vref_typical rows
+     - met: VREF 1.251 V at tt, tc 34..53 ppm/C
+   * - V5
+     - The branch ratios carry VBAT into I0.
+     - serious
+     - W8 L4 PMOS cascodes on every branch; NMOS cascodes MAC and MBC give MA and MB one
+       drain voltage.
+     - line row; doc/runs/igen_law.txt
+     - line 0.10 %/V met; I0 moves 0.7 % from 2.5 to 3.6 V at every corner

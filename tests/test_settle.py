@@ -18,7 +18,7 @@ sys.path.insert(0, str(REPO))
 from meas.settle import final_window  # noqa: E402
 FIGURE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]* = \S+$")
 
-# The startup row (architecture.md): +-1 % band, final from 5..6 ms, settled < 1 mV, 1.12..1.28 V.
+# startup row: +-1 % band, final from 5..6 ms, settled < 1 mV, 1.12..1.28 V
 STARTUP = ["--name", "t_settle_ms", "--band", "0.01", "--final", "5e-3", "6e-3",
            "--settled-abs", "1e-3", "--range", "1.12", "1.28"]
 

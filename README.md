@@ -93,8 +93,8 @@ ACM sizing table of the SCM stack.
 
 ## Tools
 
-Needed on PATH: ngspice, xschem, make, python3 (numpy, scipy, pytest, matplotlib; `.ci/run`
-installs them) and **signoff**, the project's sign-off command (`signoff help`). The kit is
+Needed on PATH: ngspice, xschem, make, python3 (numpy, scipy, pytest, matplotlib; `make test`
+installs them through `make deps`) and **signoff**, the project's sign-off command (`signoff help`). The kit is
 sky130A under PDK_ROOT (default /opt/pdk). Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list
 signoff/pending, which CI prints.

@@ -25,7 +25,9 @@ mirror load, then `signoff sim` of the tc bench on the whole reference.
 | M2G 2, M1G 1 x 3 | 1 x 3 | 7.9 nA | 1.35 | 1.2280 / 1.2294 / 1.2303 V | 27 ppm/C |
 | **M2G 1, M1G 2 x 9** | 2 x 9 | 10.4 nA | 1.30 | 1.2515 / 1.2512 / 1.2479 V | 42 ppm/C |
 
-The slope of VREF follows the level of I0 as much as its law: at 7.7 nA the stack falls by
+I0 and its rise in the table come from the scratch runs of the generator with its mirror
+load; in the whole reference, read through the ib leg, the chosen sizing rises 1.25..1.27
+times at the five corners (doc/runs/igen_law.txt). The slope of VREF follows the level of I0 as much as its law: at 7.7 nA the stack falls by
 10.5 mV over 0..70 C, at 10..11 nA it rises by 6..7.5 mV, with laws of 1.30..1.42. The chosen
 sizing (bold) keeps VREF at 1.251 V at tt and starts in under 0.6 ms at every corner. M1G
 with 5 x 14 units and the 1 x 3 variant were dropped: the first charged ns too slowly for
