@@ -8,14 +8,12 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
 PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 PNP = "sky130_fd_pr/pnp_05v5.sym"
-CAPA = "devices/capa.sym"
 
-# Pin offsets of the symbols (unrotated): MOS (below); pnp E B C; capacitor p (top), m.
+# pin offsets of the symbols, unrotated
 # (the kit's pfet symbol has its source on top and its drain at the bottom, the nfet the reverse)
 MOS_PINS = {NFET: {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
             PFET: {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}}
 PNP_PINS = {"e": (20, -30), "b": (-20, 0), "c": (20, 30)}
-CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
 
 
 class Sheet:
@@ -53,12 +51,6 @@ class Sheet:
         for pin, (dx, dy) in PNP_PINS.items():
             self.label(nets[pin], x + dx, y + dy)
         self.text(note, x + 40, y - 10, 0.15)
-
-    def cap(self, name, x, y, value, nets, note):
-        self.out.append(f"C {{{CAPA}}} {x} {y} 0 0 {{name={name}\nvalue={value}\nm=1\n}}")
-        for pin, (dx, dy) in CAPA_PINS.items():
-            self.label(nets[pin], x + dx, y + dy)
-        self.text(note, x + 30, y - 10, 0.15)
 
     def write(self, path):
         with open(path, "w") as f:
