@@ -448,3 +448,5 @@ C {devices/lab_pin.sym} 2570 240 0 1 {name=l159 lab=vbat}
 C {devices/lab_pin.sym} 2570 320 0 1 {name=l160 lab=vbat}
 T {injectors, off once the loop runs (ub at vbat): MINJ0 W0.5 L8 into ng turns on MA, MB and MS,
 so pg and pc both come down; MINJ1..12 (L240) give ns only a little, so that x stays low and MB conducts} 2300 -700 0 0 0.15 0.15 {}
+T {MUPB, MUNB: second inverter, W0.5 L4, drives only the injector gates} 2100 -650 0 0 0.15 0.15 {}
+T {MKS, MKT: the W8 L4 cascode unit, so the sense copy and T see the branches' cascode voltage} 1240 -500 0 0 0.15 0.15 {}
