@@ -8,7 +8,7 @@ PYTHON   ?= python3
 # The configurations: every signoff/*.toml but the locked limits, which quotaref.toml includes.
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists test pytest signoff main sims plots clean
+.PHONY: all deps netlists test pytest signoff crossings main sims plots clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ pytest:
 signoff: netlists
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
 	  echo "== signoff/pending (rows not met and parts not built yet)"; cat signoff/pending; exit $$st
+
+# crossings outside the locked corners, run once outside CI (doc/runs/crossings.txt)
+crossings: netlists
+	signoff run signoff/crossings/crossings.toml
 
 # The main job (README, "Use"): the whole reference at typical, 3.0 V, 27 C, printing VREF,
 # IDD and the generator's current (bench op) and TC (bench tc), on the schematic netlists.

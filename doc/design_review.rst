@@ -122,7 +122,7 @@ Second-round cases are numbered S1.., the revision's V1..V5, after the first rou
      - serious
      - 160 um2 PMOS units a branch, W20 L20 pair units (400 um2), M1G of 18 W4 L20 units.
      - vref_sigma row; doc/runs/igen_law.txt (30 samples of the generator)
-     - vref_sigma 0.54 % met; sigma(I0)/I0 7.3 % through one leg, over the 7 % budget (pending)
+     - vref_sigma 0.54 % met; sigma(I0)/I0 through one leg 7.3 % over 30 samples, over the 7 % budget (pending), 6.4 % over 300
    * - V3
      - delta VEB at low current density is short of PTAT on the kit's card.
      - serious
@@ -144,3 +144,11 @@ Second-round cases are numbered S1.., the revision's V1..V5, after the first rou
        drain voltage.
      - line row; doc/runs/igen_law.txt
      - line 0.10 %/V met; I0 moves 0.7 % from 2.5 to 3.6 V at every corner
+   * - S2
+     - A dip of the supply to 0.3 V for 1 ms, deeper than the 1.2 V of igen_brownout, restarted
+       the first generator only 0.6..1.34 ms after the supply's return.
+     - serious
+     - Project row deep_brownout on the whole reference: VREF back within 1 % of its earlier
+       value within 2 ms of the return, every corner, both supply ends.
+     - deep_brownout row in signoff/quotaref.toml
+     - met: back 0.38..0.40 ms after the return (4.40..4.42 ms absolute)

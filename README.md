@@ -39,13 +39,13 @@ SPICE level can load them with the estimated p-well junctions.
 
 ## Results
 
-Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 12:00 UTC
+Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 10:20 UTC
 (the table that run writes to build/signoff/quotaref/spec/table.md, copied here), on the
 **schematic** netlists of the five leaf cells (make netlists) under spice/qr_core.spice and
 spice/qr_top.spice, with estimated wire and p-well loads. No layout is drawn into the sign-off
 yet and no figure comes from an extracted netlist or from a model. "Where" names the corner
 (and the `at` point) of the worst value. Verdict of that run: SIGNOFF OPEN (model_agreement
-on signoff/pending). The whole run took 64 s on 8 cores.
+on signoff/pending). The whole run took about 2 min on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,10 +64,16 @@ on signoff/pending). The whole run took 64 s on 8 cores.
 | Total supply current at typical (stretch) | at most 150 | 166.59 | nA | tt | 166.59 | 166.59 | missed on the schematic (stretch) |
 | Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.4169 | ms | sf_cold vdd=2.5 | 4.9505 | 8.4169 | met on the schematic |
 | Self-biased current generator: current within 5 % of final after a {vdd} -> 1.2 V -> {vdd} brown-out (supply back at 2.02 ms) | at most 3.02 | 2.5113 | ms | sf_cold vdd=3.6 | 2.4011 | 2.5113 | met on the schematic |
+| VREF back within 1 % of its value before a {vdd} -> 0.3 V (1 ms) -> {vdd} brown-out, supply back at 4.02 ms | at most 6.02 | 4.4165 | ms | ff_hot vdd=2.5 | 4.395 | 4.4165 | met on the schematic |
+| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.52562 | ms | ss_cold temp=0 vdd=2.5 | 0.23419 | 0.52562 | met on the schematic |
+| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 64.822 | deg | ff_hot cload=1e-12 temp=0 | 64.822 | 88.291 | met on the schematic |
+| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 48.944 | dB | sf_cold temp=0 | 48.944 | 49.729 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10543 | %/V | sf_cold temp=0 | 0.098728 | 0.10543 | met on the schematic |
 
 Not met: the stretch supply current (167 nA against 150 nA). The model row has no bench
 yet. Mismatch: 30 samples at tt, fixed seeds. The record of the generator's redesign is
-doc/attempts/tc-3.md.
+doc/attempts/tc-3.md; the generator's law and matching are in doc/runs/igen_law.txt, and the
+crossings outside the locked corners (`make crossings`, all met) in doc/runs/crossings.txt.
 
 ![VREF against temperature](doc/plots/vref_vs_temp.png)
 ![start-up](doc/plots/startup.png)

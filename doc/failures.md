@@ -134,3 +134,13 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   into ns; the inverter's pull-down is three series W0.5 L4 against a W2 L1 pull-up, and a
   100 um2 MOS capacitor on st keeps the injectors on after a supply step. igen_startup,
   igen_slow and igen_brownout are met at every corner.
+
+## The kit's pw2dn diode, tried again with revision 2
+- What: with the four p-well junctions as sky130_fd_pr__model__parasitic__diode_pw2dn at the
+  drawn well areas, the startup bench at tt, 3.6 V now finished (0.404 ms, as with the
+  capacitors). In `signoff run` the 5 ms op transients ran for more than 15 CPU minutes
+  each (ss_cold and ff_hot at both temperature ends) before the run was stopped.
+- Cause: not isolated; ngspice warns "IKR too small - model effect disabled" for every one
+  of the four diodes.
+- Fix: none; the estimated capacitors stay at the SPICE level (spice/qr_core.spice), so
+  each op run keeps to a few seconds.
