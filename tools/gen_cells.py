@@ -111,12 +111,10 @@ def scm():
     sh = Sheet("qr_scm: four self-cascode MOSFET PTAT stages on the pnp emitter", [
         GEN,
         "each stage in its own p-well (bulk on the source of its M1) over one deep n-well on vbat:",
-        "with the bulks on vss the top gate would need 2.6 V; x1..x3 are ports so that the level above can load",
-        "each p-well node with its junction to the deep n-well",
+        "with the bulks on vss the top gate would need 2.6 V",
     ])
-    for i, p in enumerate(["vbat", "i1", "i2", "i3", "i4", "bot", "x1", "x2", "x3", "vptat"]):
-        kind = "iopin" if p in ("vbat", "bot") or p.startswith("x") else ("ipin" if p.startswith("i") else "opin")
-        sh.port(kind, p, -300, -300 + 40 * i)
+    for i, p in enumerate(["vbat", "i1", "i2", "i3", "i4", "bot", "vptat"]):
+        sh.port("iopin" if p in ("vbat", "bot") else ("ipin" if p.startswith("i") else "opin"), p, -300, -300 + 40 * i)
     w, l, unit_note = SCM_UNIT
     for k in range(4):
         x = 200 + 600 * k

@@ -345,17 +345,17 @@ C {devices/lab_pin.sym} 1720 -280 0 1 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1720 -200 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1720 -120 0 1 {name=l119 lab=vss}
 T {st clamp: five W0.5 L8 diodes, st near 0 while the loop is dead} 1640 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1850 -440 0 0 {name=MSTC W=10 L=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1850 -440 0 0 {name=MSTC W=20 L=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1830 -440 0 0 {name=l120 lab=st}
 C {devices/lab_pin.sym} 1870 -470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 1870 -440 0 1 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 1870 -410 0 1 {name=l123 lab=vss}
-T {MSTC: 100 um2 MOS cap on st; the sense charges it slowly, so a supply
+T {MSTC: 400 um2 MOS cap on st; it holds st against the coupling from vbat, so a supply
 step after a brown-out finds st low and the injectors on} 1780 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1950 -560 0 0 {name=MUP W=2 L=1 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -440 0 0 {name=MUN1 W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -360 0 0 {name=MUN2 W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -280 0 0 {name=MUN3 W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -440 0 0 {name=MUN1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -360 0 0 {name=MUN2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -280 0 0 {name=MUN3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1970 -530 1970 -500 {}
 N 1970 -500 1970 -470 {}
 N 1970 -410 1970 -390 {}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 1970 -250 0 0 {name=l128 lab=vss}
 C {devices/lab_pin.sym} 1970 -440 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 1970 -360 0 1 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 1970 -280 0 1 {name=l131 lab=vss}
-T {strong W2 L1 pull-up over three W0.5 L4 in series: u stays high
+T {strong W2 L1 pull-up over three W0.5 L20 in series: u stays high, and the kick on u wins,
 until st has risen well above the NMOS threshold} 1900 -650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2150 -560 0 0 {name=MUPB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2150 -440 0 0 {name=MUNB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -391,12 +391,12 @@ C {devices/lab_pin.sym} 2330 -560 0 0 {name=l138 lab=ub}
 C {devices/lab_pin.sym} 2370 -590 0 0 {name=l139 lab=vbat}
 C {devices/lab_pin.sym} 2370 -560 0 1 {name=l140 lab=vbat}
 C {devices/lab_pin.sym} 2370 -530 0 1 {name=l141 lab=ng}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2350 -400 0 0 {name=MCK W=10 L=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2350 -400 0 0 {name=MCK W=20 L=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2330 -400 0 0 {name=l142 lab=u}
 C {devices/lab_pin.sym} 2370 -430 0 1 {name=l143 lab=vbat}
 C {devices/lab_pin.sym} 2370 -400 0 1 {name=l144 lab=vbat}
 C {devices/lab_pin.sym} 2370 -370 0 1 {name=l145 lab=vbat}
-T {MCK: kick, 100 um2 from u to vbat, holds u up through a fast ramp} 2300 -340 0 0 0.15 0.15 {}
+T {MCK: kick, 400 um2 from u to vbat, holds u up through a fast ramp or a supply step} 2300 -340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -560 0 0 {name=MINJ1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -480 0 0 {name=MINJ2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -400 0 0 {name=MINJ3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -144,3 +144,33 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   of the four diodes.
 - Fix: none; the estimated capacitors stay at the SPICE level (spice/qr_core.spice), so
   each op run keeps to a few seconds.
+
+## Drawn core: the routing channel ran over the pnp array
+- What: lvs of qr_core found the stack's bottom node bot and en as one net, and one pnp
+  class missing (first whole-core run of `signoff run signoff/core.toml`).
+- Cause: the channel that joins the mirror legs to the stack gates started 3 um above the
+  stack, below the top of the taller pnp array, so the iq track (m3) crossed the array's en
+  track (m3).
+- Fix: the channel starts 3 um above the taller of the stack and the pnp array; lvs matches.
+
+## Drawn generator: latch-up distance in wide rows
+- What: Magic's rules LU.2 and LU.3 failed in the generator's rows of W20 and W8 devices
+  (diffusion more than 15 um from a tap).
+- Cause: taps only on the ring round each region.
+- Fix: a tap strip over every row and one under every row of devices 10 um wide or more.
+
+## Extracted core: the generator's restart after a brown-out at 2.5 V
+- What: on the extracted core igen_brownout took 3.79 ms at ss_cold and 3.52 ms at sf_cold,
+  2.5 V (limit 3.02 ms); the schematic took 2.43..2.51 ms.
+- Cause: the wiring couples vbat into st, which rose by 0.15 V with the supply step, above
+  the inverter's trip (1.37 V at ss_cold), so the kick on u was lost.
+- Fix: MSTC 400 um2 (was 100), the inverter's pull-down three W0.5 L20 (was L4), the kick MCK
+  400 um2 (was 100): 2.46..2.52 ms at every corner, extracted. igen_slow became slower
+  (10.0..10.2 ms against 11 ms).
+
+## Extracted core: the p-well junctions
+- What: Magic extracts the p-well to deep n-well junction of each stage as a capacitance of
+  0.12 fF/um2 (74..147 fF), about 40 % of the kit's pw2dn model at 2 V.
+- Cause: Magic's extraction rule has an area term only, with no sidewall or bias dependence.
+- Fix: none in the sign-off, which simulates the extracted netlist as it is; the estimated
+  capacitors of the schematic runs are gone with the wire loads.
