@@ -23,7 +23,9 @@ build/lvs/qr_core.spice: $(NETLISTS) spice/qr_core.spice
 layout: build/layout/qr_core.gds
 
 build/layout/qr_core.gds: layout/qr_core.tcl
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qr_core.tcl < /dev/null
+	@mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/qr_core.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
 	@test -s $@ || { echo "layout $@ not written"; exit 1; }
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder: make it first.

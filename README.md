@@ -79,6 +79,9 @@ extracted core 0.52..0.63 ms, area 144 780 um2, both planted faults caught by lv
 | PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 36.847 | dB | ss_cold temp=70 | 36.847 | 37.103 | met (extracted core, schematic buffer) |
 | Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10543 | %/V | sf_cold temp=0 | 0.098725 | 0.10543 | met (extracted core, schematic buffer) |
 
+.ci/run on a clean clone (netlists, layout, pytest, both sign-off configurations) took 3 min
+42 s on 8 cores.
+
 Not met: the stretch supply current (167 nA against 150 nA). The model row has no bench
 yet. Mismatch: 30 samples at tt, fixed seeds. PSRR fell from 48.9 dB on the schematic to
 36.9 dB on the extracted core: the wiring couples vbat into the core's nodes, and the margin
