@@ -27,7 +27,7 @@ echo "vref_3v6_v = $&vref_3v6_v"
 if i0_na > 5 and vmin > 1.12 and vmax < 1.28
   echo "line_pct_per_v = $&line_pct_per_v"
 else
-  echo "note: generator current $&i0_na nA or vref $&vmin..$&vmax V out of range: no figure"
+  echo "note: generator current $&i0_na nA or vref from $&vmin V to $&vmax V out of range: no figure"
 end
 .endc
 .end

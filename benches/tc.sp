@@ -30,7 +30,7 @@ echo "vref_70c_v = $&vref_70c_v"
 if i0_na > 5 and vmin > 1.12 and vmax < 1.28
   echo "tc_ppm = $&tc_ppm"
 else
-  echo "note: generator current $&i0_na nA or vref $&vmin..$&vmax V out of range: no figure"
+  echo "note: generator current $&i0_na nA or vref from $&vmin V to $&vmax V out of range: no figure"
 end
 .endc
 .end

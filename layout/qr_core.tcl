@@ -215,6 +215,19 @@ proc block {cell regions dnw_bulk} {
     set wells {}
     foreach region $regions {
         lassign $region kind bulk rows
+        # each region's ring as narrow as its own rows: a small p-well couples less of vbat in
+        set region_xmax 0.0
+        foreach row $rows {
+            set x 0.0
+            set prev 0.0
+            foreach d $row {
+                set l [lindex $d 2]
+                set x [expr {$x + $prev + $gap + $l / 2.0}]
+                set prev [expr {$l / 2.0}]
+            }
+            set region_xmax [expr {max($region_xmax, $x + $prev)}]
+        }
+        set x_region2 [expr {$region_xmax + 2.5}]
         set y_region_top $y_top
         set strips {}
         set first 1
@@ -250,7 +263,7 @@ proc block {cell regions dnw_bulk} {
             set k 0
             foreach net $row_nets {
                 set y_track($net) [expr {$y - $wmax / 2.0 - $drop - 0.8 * $k}]
-                set x_from($net) $x_ring2
+                set x_from($net) [expr {$x_region2 - 0.5}]
                 incr k
             }
             # links, stubs, tracks
@@ -284,7 +297,7 @@ proc block {cell regions dnw_bulk} {
         set x1 -1.2
         set y1 [expr {$y_top - 0.41}]
         set y2 [expr {$y_region_top + 0.41}]
-        set x2 $x_ring2
+        set x2 $x_region2
         if {$kind eq "n"} {set diff mvnsubdiff; set cont mvnsubdiffcont} else {set diff mvpsubdiff; set cont mvpsubdiffcont}
         # a tap strip over every row but the first keeps each diffusion within 15 um of a tap
         foreach ys [lrange $strips 1 end] {

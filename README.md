@@ -46,7 +46,7 @@ extraction. The buffer stays schematic.
 
 ## Results
 
-Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 10:50 UTC (the
+Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 11:10 UTC (the
 table that run writes to build/signoff/quotaref/spec/table.md, copied here, with the Status
 column naming the netlists). The core is the **extracted** layout (qr_core from
 layout/qr_core.tcl, capacitance extracted by signoff); the buffer qr_buf is its **schematic**
@@ -54,38 +54,36 @@ netlist. No figure comes from a model. "Where" names the corner (and the `at` po
 worst value. Verdict of that run: SIGNOFF OPEN (model_agreement on signoff/pending).
 `signoff run signoff/core.toml` of the same layout: SIGNOFF PASS (zero DRC errors in the kit's
 KLayout deck and Magic's rules, LVS match, extraction, the generator's start-up on the
-extracted core 0.52..0.63 ms, area 144 780 um2, both planted faults caught by lvs).
+extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caught by lvs).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2512 | V | tt | 1.2512 | 1.2512 | met (extracted core, schematic buffer) |
 | Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.2574 | V | ss_cold temp=0 vdd=3.6 | 1.2402 | 1.2574 | met (extracted core, schematic buffer) |
-| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.095 | ppm/C | ff_hot | 33.572 | 53.095 | met (extracted core, schematic buffer) |
-| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0053776 |  | tt, sigma/mean of 30 samples | 0.0053776 | 0.0053776 | met (extracted core, schematic buffer) |
+| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.095 | ppm/C | ff_hot | 33.571 | 53.095 | met (extracted core, schematic buffer) |
+| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0053771 |  | tt, sigma/mean of 30 samples | 0.0053771 | 0.0053771 | met (extracted core, schematic buffer) |
 | Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.61 | nA | tt | 166.61 | 166.61 | met (extracted core, schematic buffer) |
 | Line regulation, 2.5 to 3.6 V | at most 1 | 0.10543 | %/V | sf_cold | 0.10003 | 0.10543 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load | at least 35 | 36.895 | dB | sf_cold | 36.895 | 37.103 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.54234 | ms | ss_cold vdd=2.5 | 0.46956 | 0.54234 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.2 | deg | ff_hot cload=1e-12 | 64.2 | 88.265 | met (extracted core, schematic buffer) |
-| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.63299 | ms | sf_cold vdd=2.5 | 0.50796 | 0.63299 | met (extracted core) |
+| PSRR at 100 Hz with a 20 pF load | at least 35 | 56.581 | dB | sf_cold | 56.581 | 60.341 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.56138 | ms | ss_cold vdd=2.5 | 0.49188 | 0.56138 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.199 | deg | ff_hot cload=1e-12 | 64.199 | 88.265 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.67681 | ms | ss_cold vdd=2.5 | 0.56019 | 0.67681 | met (extracted core) |
 | Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 |  | mV |  |  |  | not measured |
 | Temperature coefficient at typical (stretch) | at most 50 | 42.138 | ppm/C | tt | 42.138 | 42.138 | met (extracted core, schematic buffer; stretch) |
 | Total supply current at typical (stretch) | at most 150 | 166.61 | nA | tt | 166.61 | 166.61 | missed (extracted core, schematic buffer; stretch) |
-| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 10.236 | ms | sf_cold vdd=3.6 | 10.042 | 10.236 | met (extracted core) |
-| Self-biased current generator: current within 5 % of final after a {vdd} -> 1.2 V -> {vdd} brown-out (supply back at 2.02 ms) | at most 3.02 | 2.5207 | ms | fs_cold vdd=2.5 | 2.4619 | 2.5207 | met (extracted core) |
-| VREF back within 1 % of its value before a {vdd} -> 0.3 V (1 ms) -> {vdd} brown-out, supply back at 4.02 ms | at most 6.02 | 4.489 | ms | ss_cold vdd=3.6 | 4.453 | 4.489 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.55907 | ms | ss_cold temp=70 vdd=2.5 | 0.44521 | 0.55907 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.303 | ms | sf_cold vdd=2.5 | 4.8375 | 8.303 | met (extracted core) |
+| Self-biased current generator: current within 5 % of final after a {vdd} -> 1.2 V -> {vdd} brown-out (supply back at 2.02 ms) | at most 3.02 | 2.5688 | ms | fs_cold vdd=3.6 | 2.5055 | 2.5688 | met (extracted core) |
+| VREF back within 1 % of its value before a {vdd} -> 0.3 V (1 ms) -> {vdd} brown-out, supply back at 4.02 ms | at most 6.02 | 4.5015 | ms | ss_cold vdd=2.5 | 4.4688 | 4.5015 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.58669 | ms | ss_cold temp=70 vdd=2.5 | 0.46778 | 0.58669 | met (extracted core, schematic buffer) |
 | Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.773 | deg | ff_hot cload=1e-12 temp=0 | 63.773 | 88.29 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 36.847 | dB | ss_cold temp=70 | 36.847 | 37.103 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.581 | dB | sf_cold temp=0 | 56.581 | 60.459 | met (extracted core, schematic buffer) |
 | Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10543 | %/V | sf_cold temp=0 | 0.098725 | 0.10543 | met (extracted core, schematic buffer) |
 
 .ci/run on a clean clone (netlists, layout, pytest, both sign-off configurations) took 3 min
 42 s on 8 cores.
 
 Not met: the stretch supply current (167 nA against 150 nA). The model row has no bench
-yet. Mismatch: 30 samples at tt, fixed seeds. PSRR fell from 48.9 dB on the schematic to
-36.9 dB on the extracted core: the wiring couples vbat into the core's nodes, and the margin
-to the 35 dB limit is 1.9 dB. The record of the generator's redesign is doc/attempts/tc-3.md;
+yet. Mismatch: 30 samples at tt, fixed seeds. The record of the generator's redesign is doc/attempts/tc-3.md;
 the generator's law and matching (schematic) are in doc/runs/igen_law.txt, and the crossings
 outside the locked corners (`make crossings`, schematic, all met) in doc/runs/crossings.txt.
 

@@ -174,3 +174,12 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
 - Cause: Magic's extraction rule has an area term only, with no sidewall or bias dependence.
 - Fix: none in the sign-off, which simulates the extracted netlist as it is; the estimated
   capacitors of the schematic runs are gone with the wire loads.
+
+## Extracted core: PSRR at 100 Hz
+- What: PSRR fell from 55 dB (schematic, no p-well loads) to 36.9 dB at sf_cold on the extracted
+  core; it rose 20 dB per decade from about 20 Hz.
+- Cause: the deep n-well (vbat) against the p-well of the pair's cascodes, which is the
+  high-impedance node db. The row router drew every region's ring over the full width of
+  the generator, so that p-well was about 300 um long for four small devices. Removing the
+  extracted vbat-to-db capacitors alone gave 55 dB.
+- Fix: each region's ring only as wide as its own rows: 56.6 dB at sf_cold, extracted.
