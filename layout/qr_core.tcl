@@ -163,6 +163,18 @@ proc unit_of {type w l} {
     return $units($key)
 }
 
+# width of a row of devices placed gap apart
+proc row_width {row gap} {
+    set x 0.0
+    set prev 0.0
+    foreach d $row {
+        set l [lindex $d 2]
+        set x [expr {$x + $prev + $gap + $l / 2.0}]
+        set prev [expr {$l / 2.0}]
+    }
+    return [expr {$x + $prev}]
+}
+
 proc block {cell regions dnw_bulk} {
     global mos_offsets
     new_cell $cell
@@ -187,14 +199,7 @@ proc block {cell regions dnw_bulk} {
     set xmax 0.0
     foreach region $regions {
         foreach row [lindex $region 2] {
-            set x 0.0
-            set prev 0.0
-            foreach d $row {
-                set l [lindex $d 2]
-                set x [expr {$x + $prev + $gap + $l / 2.0}]
-                set prev [expr {$l / 2.0}]
-            }
-            set xmax [expr {max($xmax, $x + $prev)}]
+            set xmax [expr {max($xmax, [row_width $row $gap])}]
         }
     }
     set globals {}
@@ -218,14 +223,7 @@ proc block {cell regions dnw_bulk} {
         # each region's ring as narrow as its own rows: a small p-well couples less of vbat in
         set region_xmax 0.0
         foreach row $rows {
-            set x 0.0
-            set prev 0.0
-            foreach d $row {
-                set l [lindex $d 2]
-                set x [expr {$x + $prev + $gap + $l / 2.0}]
-                set prev [expr {$l / 2.0}]
-            }
-            set region_xmax [expr {max($region_xmax, $x + $prev)}]
+            set region_xmax [expr {max($region_xmax, [row_width $row $gap])}]
         }
         set x_region2 [expr {$region_xmax + 2.5}]
         set y_region_top $y_top
