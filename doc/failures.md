@@ -183,3 +183,12 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   the generator, so that p-well was about 300 um long for four small devices. Removing the
   extracted vbat-to-db capacitors alone gave 55 dB.
 - Fix: each region's ring only as wide as its own rows: 56.6 dB at sf_cold, extracted.
+
+## Model bench: the pnp fed off its law
+- What: the first model run missed model_agreement at tt by 3.12 mV (model TC 99 ppm/C against
+  42 ppm/C for the whole reference). Stack, legs and offset agreed with the whole within 3 uV;
+  the pnp block's VEB drifted from it by 73 uV/K.
+- Cause: the pnp block's source read `i = {i1_0 + i2_0 + ...} * law(temper)`. ngspice expands a
+  braced sum in a B source as bare text, so only the last term was scaled by the law, and the
+  emitter current rose 4.9 % over 0..70 C instead of 26 %.
+- Fix: the sum is its own parameter (ie_0). model_err_mv 0.105 mV at tt.
