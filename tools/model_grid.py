@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""The model's VREF over the supply and temperature grid, checked against the whole reference
+at a few points. Hand-written.
+
+    python3 tools/model_grid.py RUN_DIR CSV
+
+RUN_DIR is the model bench's run folder of `signoff sim signoff/quotaref.toml model --corner tt`
+(it holds the fitted card, the compiled model and signoff's netlists).
+"""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from acm.spice import read_table  # noqa: E402
+from model import bench  # noqa: E402
+
+GRID_TEMPS = (0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70)
+GRID_VBATS = np.round(np.arange(2.5, 3.6 + 1e-9, 0.05), 3)
+CHECK_VBATS = (2.5, 3.0, 3.6)
+CHECK_TEMPS = (0, 35, 70)
+
+
+def grid_values(text):
+    """VREF (temperatures, supplies) and supply current from grid.txt."""
+    a = read_table(text, 3, len(GRID_TEMPS) * len(GRID_VBATS))
+    if not np.allclose(a[:, 0], np.tile(GRID_VBATS, len(GRID_TEMPS)), atol=1e-6):
+        raise RuntimeError("grid.txt: supply points differ from those expected")
+    shape = (len(GRID_TEMPS), len(GRID_VBATS))
+    return a[:, 1].reshape(shape), -a[:, 2].reshape(shape)
+
+
+def check_values(text):
+    """VREF of the transistors (supplies, temperatures) from grid_check.txt; the generator must run."""
+    a = read_table(text, 4, len(CHECK_VBATS) * len(CHECK_TEMPS))
+    if not np.allclose(a[:, 0], np.tile(CHECK_TEMPS, len(CHECK_VBATS)), atol=1e-6):
+        raise RuntimeError("grid_check.txt: temperature points differ from those expected")
+    if np.any(a[:, 3] < 5e-9):
+        raise RuntimeError("grid_check.txt: the generator is below 5 nA at some point")
+    return a[:, 1].reshape(len(CHECK_VBATS), len(CHECK_TEMPS))
+
+
+def compare(grid, check):
+    """Model minus transistors at every check point, (supplies, temperatures), in volts."""
+    grid, check = np.asarray(grid, float), np.asarray(check, float)
+    if grid.shape != (len(GRID_TEMPS), len(GRID_VBATS)) or check.shape != (len(CHECK_VBATS), len(CHECK_TEMPS)):
+        raise ValueError("grid or check values have the wrong shape")
+    diff = np.empty(check.shape)
+    for i, vb in enumerate(CHECK_VBATS):
+        j = int(np.flatnonzero(np.isclose(GRID_VBATS, vb))[0])
+        for k, t in enumerate(CHECK_TEMPS):
+            diff[i, k] = grid[GRID_TEMPS.index(t), j] - check[i, k]
+    return diff
+
+
+def run(work, name):
+    bench.prepare(work, name)
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                       timeout=bench.TIMEOUT)
+    out = work / f"{name}.txt"
+    if r.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"{name}.sp failed (exit {r.returncode}):\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
+    return out.read_text()
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("run_dir", type=Path)
+    ap.add_argument("csv", type=Path)
+    a = ap.parse_args()
+    work = a.run_dir.resolve()
+    for f in ("model_card.inc", "qr_model.osdi", "header.spice", "cells.spice"):
+        if not (work / f).is_file():
+            raise RuntimeError(f"{work / f} is missing: run the model bench first")
+    for f in ("grid.txt", "grid_check.txt"):
+        (work / f).unlink(missing_ok=True)
+    grid, idd = grid_values(run(work, "grid"))
+    check = check_values(run(work, "grid_check"))
+    diff = compare(grid, check)
+
+    with open(a.csv, "w") as f:
+        f.write("temp_c," + ",".join(f"vref_{v:.2f}v" for v in GRID_VBATS) + "\n")
+        for t, row in zip(GRID_TEMPS, grid):
+            f.write(f"{t}," + ",".join(f"{x:.6f}" for x in row) + "\n")
+
+    cols = [0, 10, 22]   # 2.5, 3.0 and 3.6 V
+    lines = ["VREF of the model over the grid (V), tt; columns 2.5, 3.0 and 3.6 V (all 23 supplies in the CSV)", "",
+             "| T (C) | 2.5 V | 3.0 V | 3.6 V | IDD at 3.0 V (nA) |", "|---|---|---|---|---|"]
+    for t, row, irow in zip(GRID_TEMPS, grid, idd):
+        lines.append(f"| {t} | " + " | ".join(f"{row[c]:.5f}" for c in cols) + f" | {irow[10] * 1e9:.1f} |")
+    span = grid.max() - grid.min()
+    lines += ["", f"Over the whole grid VREF spans {span * 1e3:.2f} mV ({grid.min():.5f} to {grid.max():.5f} V).",
+              "", "Model minus transistors (extracted core, schematic buffer) at the check points (mV):", "",
+              "| VBAT (V) | " + " | ".join(f"{t} C" for t in CHECK_TEMPS) + " |",
+              "|---|" + "---|" * len(CHECK_TEMPS)]
+    for vb, row in zip(CHECK_VBATS, diff):
+        lines.append(f"| {vb} | " + " | ".join(f"{x * 1e3:+.3f}" for x in row) + " |")
+    lines += ["", f"largest difference: {np.max(np.abs(diff)) * 1e3:.3f} mV"]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as e:
+        print(f"model_grid: {e}", file=sys.stderr)
+        sys.exit(1)

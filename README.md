@@ -110,6 +110,22 @@ reference (extracted core, schematic buffer) from 0 to 70 C. In `signoff sim` ru
 The planted fault generator_n_units (twelve of the generator's 24 N units wired as dummies in
 the block schematic) moves the model's TC to 236..263 ppm/C, and the model_tc row catches it.
 
+## Records
+
+Runs too long for CI are make targets, each writing its result and the command that made it
+into doc/runs/, failures too (tools/record.py, summaries by tools/records.py and
+tools/model_grid.py). `make records` runs them all, in about 7 minutes on 8 cores.
+
+| target | record | content |
+|---|---|---|
+| run-mc300 | doc/runs/mc300.txt, mc300_vref.csv | 300 fixed-seed mismatch samples of the op bench at tt, extracted core |
+| run-model_grid | doc/runs/model_grid.txt, model_grid.csv | the model's VREF over VBAT 2.5 to 3.6 V (0.05 V steps) by 0 to 70 C at tt, and the transistors at nine of its points |
+| run-noise | doc/runs/noise.txt | output noise at tt, an estimate from .noise: the density at 10 Hz and 1 kHz, the integral over 0.1 to 10 Hz, the largest contributors |
+| run-psrr_sweep | doc/runs/psrr_sweep.txt, psrr_sweep.csv | PSRR at tt from 0.1 Hz to 1 MHz, 20 pF load |
+| run-ramps | doc/runs/ramps.txt | start-up at tt from supply ramps of 100 us, 1 ms and 100 ms to 2.5, 3.0 and 3.6 V |
+
+All but the model grid simulate the extracted core with the schematic buffer.
+
 ## Use
 
 The main job, the whole reference at typical (tt, 3.0 V, 27 C), printing VREF (vref_v), the
