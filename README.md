@@ -114,7 +114,7 @@ the block schematic) moves the model's TC to 236..263 ppm/C, and the model_tc ro
 
 Runs too long for CI are make targets, each writing its result and the command that made it
 into doc/runs/, failures too (tools/record.py, summaries by tools/records.py and
-tools/model_grid.py). `make records` runs them all, in about 7 minutes on 8 cores.
+tools/model_grid.py). `make records` runs them all, in about 5 minutes on 8 cores.
 
 | target | record | content |
 |---|---|---|
