@@ -14,6 +14,7 @@ xbuf vbat 0 vptat vref vref ib qr_buf
 set num_threads=1
 save v(vref) i(vmib)
 dc vsup 2.5 3.6 0.05
+wrdata line.txt v(vref)
 let vmax = maximum(v(vref))
 let vmin = minimum(v(vref))
 let vavg = mean(v(vref))

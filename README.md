@@ -46,12 +46,13 @@ extraction. The buffer stays schematic.
 
 ## Results
 
-Every figure below is from `signoff run signoff/quotaref.toml` of 2026-12-25, 11:10 UTC (the
-table that run writes to build/signoff/quotaref/spec/table.md, copied here, with the Status
-column naming the netlists). The core is the **extracted** layout (qr_core from
-layout/qr_core.tcl, capacitance extracted by signoff); the buffer qr_buf is its **schematic**
-netlist. No figure comes from a model. "Where" names the corner (and the `at` point) of the
-worst value. Verdict of that run: SIGNOFF OPEN (model_agreement on signoff/pending).
+Every figure below is from `signoff run signoff/quotaref.toml` in the CI run of commit a2e7028
+on a clean clone, 2026-12-25, 12:26 UTC (the table that run writes to
+build/signoff/quotaref/spec/table.md, copied here, with the Status column naming the
+netlists). The core is the **extracted** layout (qr_core from layout/qr_core.tcl,
+capacitance extracted by signoff); the buffer qr_buf is its **schematic** netlist. The four
+rows of the Verilog-A model compare it with that reference or judge its own output. "Where" names the corner
+(and the `at` point) of the worst value. Verdict of that run: SIGNOFF PASS.
 `signoff run signoff/core.toml` of the same layout: SIGNOFF PASS (zero DRC errors in the kit's
 KLayout deck and Magic's rules, LVS match, extraction, the generator's start-up on the
 extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caught by lvs).
@@ -68,7 +69,7 @@ extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caug
 | Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.56138 | ms | ss_cold vdd=2.5 | 0.49188 | 0.56138 | met (extracted core, schematic buffer) |
 | Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.199 | deg | ff_hot cload=1e-12 | 64.199 | 88.265 | met (extracted core, schematic buffer) |
 | Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.67681 | ms | ss_cold vdd=2.5 | 0.56019 | 0.67681 | met (extracted core) |
-| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 |  | mV |  |  |  | not measured |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1052 | mV | tt | 0.1052 | 0.1052 | met (model against extracted core, schematic buffer) |
 | Temperature coefficient at typical (stretch) | at most 50 | 42.138 | ppm/C | tt | 42.138 | 42.138 | met (extracted core, schematic buffer; stretch) |
 | Total supply current at typical (stretch) | at most 150 | 166.61 | nA | tt | 166.61 | 166.61 | missed (extracted core, schematic buffer; stretch) |
 | Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.303 | ms | sf_cold vdd=2.5 | 4.8375 | 8.303 | met (extracted core) |
@@ -78,19 +79,28 @@ extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caug
 | Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.773 | deg | ff_hot cload=1e-12 temp=0 | 63.773 | 88.29 | met (extracted core, schematic buffer) |
 | PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.581 | dB | sf_cold temp=0 | 56.581 | 60.459 | met (extracted core, schematic buffer) |
 | Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10543 | %/V | sf_cold temp=0 | 0.098725 | 0.10543 | met (extracted core, schematic buffer) |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1052 | mV | tt | 0.0737 | 0.1052 | met (model against extracted core, schematic buffer) |
+| Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.256 | V | ss_cold | 1.2417 | 1.256 | met (model, fitted to block simulations) |
+| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.831 | ppm/C | ff_hot | 32.586 | 52.831 | met (model, fitted to block simulations) |
 
 .ci/run on a clean clone (netlists, layout, pytest, both sign-off configurations) took 3 min
 42 s on 8 cores.
 
-Not met: the stretch supply current (167 nA against 150 nA). Mismatch: 30 samples at tt, fixed seeds. The record of the generator's redesign is doc/attempts/tc-3.md;
-the generator's law and matching (schematic) are in doc/runs/igen_law.txt, and the crossings
-outside the locked corners (`make crossings`, schematic, all met) in doc/runs/crossings.txt.
+Not met: the stretch supply current (167 nA against 150 nA). Mismatch in CI: 30 samples at
+tt, fixed seeds; the 300-sample record gives 0.49 % (doc/runs/mc300.txt). The record of the
+generator's redesign is doc/attempts/tc-3.md; the generator's law and matching (schematic)
+are in doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`,
+schematic, all met) in doc/runs/crossings.txt.
+
+The datasheet, doc/datasheet.md, holds the electrical characteristics, the records, the
+curves (VREF against temperature, line, PSRR against frequency, start-up, the mismatch
+histogram, the model against the transistors, the layout) and the sizing.
 
 ![VREF against temperature](doc/plots/vref_vs_temp.png)
-![start-up](doc/plots/startup.png)
 
-The two plots are generated by tools/plot_curves.py (`make plots`) from the tc and startup
-benches on the extracted core with the schematic buffer (doc/plots/README.md).
+The plots are generated by tools/plot_curves.py (`make plots`) from the tc, line, startup and
+model benches on the extracted core with the schematic buffer, and from the records in
+doc/runs/ (doc/plots/README.md).
 
 ## Model
 
@@ -152,6 +162,7 @@ signoff/pending, which CI prints.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet.
 - doc/design_review.rst: the design review findings, their fixes and the runs that cover them.
 - doc/failures.md: design failures met, their causes and fixes.
 - doc/runs/: runs made outside CI (command, date, result).

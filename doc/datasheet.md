@@ -1,0 +1,207 @@
+# quotaref: 1.2 V sub-microwatt voltage reference, SKY130
+
+quotaref is a resistorless voltage reference for the always-on domain of a battery-powered
+sensor chip. It runs straight from the battery rail, draws 167 nA at 3.0 V and 27 C, and holds
+its untrimmed output at 1.251 V within 34 to 53 ppm/C over 0 to 70 C at the five process
+corners. Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
+The output is buffered and drives 1 to 20 pF, for example the input of the 1.8 V regulator,
+the ADC reference input and the retention memory's bias.
+
+## Operation
+
+The output is the base-emitter voltage of a vertical pnp_05v5 plus the PTAT voltages of four
+self-cascode MOSFET (SCM) stages stacked on it:
+
+    VREF = VEB(T) + sum over k = 1..4 of n_s(T) * phi_t * F(alpha_k, i_f2k) + V_os
+    F(a, i) = sqrt(1 + a*i) - sqrt(1 + i) + ln((sqrt(1 + a*i) - 1) / (sqrt(1 + i) - 1))
+
+F is the ACM relation of one SCM stage, with alpha_k set by the aspect ratios of its two
+devices and i_f2k the inversion level of its saturated top device. VEB falls by about 2 mV/K and the stack rises by the same
+amount, so VREF sits near the value of least slope.
+
+The circuit has four blocks in the core and a buffer:
+
+| block | cell | content |
+|---|---|---|
+| current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up kick and level detector |
+| mirror | qr_mirror | six cascoded PMOS legs of one unit current I0: i1..i4 into the stage gates, iq into the stack's pnp, ib into the buffer's bias |
+| SCM stack | qr_scm | four NMOS SCM stages of W2 L8 units, 4 in parallel on top and 3, 4, 6 and 10 in series below, each in its own p-well |
+| pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
+| buffer | qr_buf | five-transistor OTA in unity gain, NMOS input pair, tail of four I0, dominant pole at the load |
+
+I0 is about 10.4 nA at 27 C and rises about 1.26 times from 0 to 70 C. The generator makes
+that law because the kit's source slope factor falls with temperature (see "Sizing on thick
+oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and iq).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vbat | supply | battery rail, 2.5 to 3.6 V |
+| vss | ground | ground, also the substrate and the pnp collectors |
+| vref | output | buffered reference, 1.25 V |
+
+The pins are those of qr_top (spice/qr_top.spice) and of the behavioural model.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VBAT | 2.5 | 3.0 | 3.6 | V |
+| temperature | 0 | 27 | 70 | C |
+| load capacitance on vref | 1 | 20 | 20 | pF |
+| supply ramp at power-up | 10 us | | 100 ms | |
+
+The output is meant for high-impedance inputs. A DC load current changes VREF by about
+3.1 mV/nA at tt (the buffer's output resistance, 3.1 Mohm in the fitted model card), and the
+buffer can drive no more than its tail current, about 40 nA.
+
+## Electrical characteristics
+
+From `signoff run signoff/quotaref.toml` on a clean clone of commit a2e7028, 2026-12-25, 12:26
+UTC (the run's table in build/signoff/quotaref/spec/table.md). Every figure in this table
+comes from the extracted core (qr_core from layout/qr_core.tcl, capacitance extracted by
+signoff) with the schematic buffer, except the model rows, which compare the fitted model with
+that reference. The corners are tt (3.0 V, 27 C), ss_cold, sf_cold and fs_cold (2.5 V, 0 C) and ff_hot
+(3.6 V, 70 C). A row that names supply or temperature points runs there instead, and a sweep
+covers its own range. "Worst" is over all of them.
+
+| parameter | condition | limit | typical (tt) | worst | unit |
+|---|---|---|---|---|---|
+| output voltage | 3.0 V, 27 C | 1.14 to 1.26 | 1.2512 | | V |
+| output voltage | every corner, 2.5 and 3.6 V, 0 and 70 C | 1.12 to 1.28 | | 1.2402 to 1.2574 | V |
+| temperature coefficient, box method, 0 to 70 C | every corner | at most 100 | 42.1 | 53.1 (ff_hot) | ppm/C |
+| mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.54 % | | |
+| supply current | 3.0 V, 27 C | at most 300 | 166.6 | | nA |
+| line regulation, 2.5 to 3.6 V | every corner, 0 and 70 C | at most 1 | | 0.105 (sf_cold) | %/V |
+| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 56.6 (sf_cold) | dB |
+| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.587 (ss_cold, 70 C, 2.5 V) | ms |
+| buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.8 (ff_hot, 1 pF, 0 C) | deg |
+| generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.677 (ss_cold, 2.5 V) | ms |
+| generator start-up on a 10 ms ramp, from its start | every corner | at most 11 | | 8.30 (sf_cold, 2.5 V) | ms |
+| generator restart after a brown-out to 1.2 V, supply back at 2.02 ms | every corner | at most 3.02 | | 2.57 (fs_cold, 3.6 V) | ms |
+| VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner | at most 6.02 | | 4.50 (ss_cold, 2.5 V) | ms |
+| model against the transistors, 0 to 70 C | every corner | at most 3 | 0.105 | 0.105 (tt) | mV |
+| model output | every corner | 1.12 to 1.28 | | 1.2417 to 1.2560 | V |
+| model temperature coefficient | every corner | at most 100 | | 52.8 (ff_hot) | ppm/C |
+
+Stretch targets: 42.1 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
+150 nA target by 17 nA.
+
+The records below were run outside CI (`make records`) at tt on commit ac57625, with the
+command of each in its file in doc/runs/:
+
+| parameter | condition | value | unit | source |
+|---|---|---|---|---|
+| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.494 % (mean 1.2513 V, 1.2340 to 1.2661 V) | | extracted core, doc/runs/mc300.txt |
+| sigma of the supply current over its mean | 300 samples | 6.7 % (mean 166.5 nA, 136 to 191 nA) | | extracted core, doc/runs/mc300.txt |
+| output noise density | 10 Hz / 1 kHz | 30.4 / 2.25 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
+| output noise, 0.1 to 10 Hz | 20 pF | 206 | uV rms | extracted core, doc/runs/noise.txt |
+| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 59.7 / 39.8 / 30.3 | dB | extracted core, doc/runs/psrr_sweep.txt |
+| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.59 / 1.16 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
+| VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.24720 to 1.25221 | V | model, doc/runs/model_grid.txt |
+| model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.205 | mV | model and extracted core, doc/runs/model_grid.txt |
+
+The noise figures are an estimate from ngspice .noise, linearised at the operating point. The
+flicker noise of the generator's pnp units (Q1 and its 24 N units) gives 91 % of the output
+noise power from 0.1 Hz to 1 MHz, because their delta VEB sets I0 and so every stage. The
+0.1 to 10 Hz noise is about 165 ppm of VREF rms, so an ADC that needs less must filter it.
+On the 100 us ramp the output overshoots to 1.72 V at 3.0 V and to 1.91 V at 3.6 V and
+settles within 0.52 ms after the ramp's end (doc/runs/ramps.txt). On the 100 ms ramp VREF is
+within 1 % of its final value once VBAT passes about 2.05 V.
+
+## Typical curves
+
+Generated by tools/plot_curves.py (`make plots`). The curves of the tc, line and startup
+benches and of the model bench come from `signoff sim` runs on the extracted core with the
+schematic buffer. The PSRR curve and the histogram come from the records in doc/runs/.
+
+![VREF against temperature at the five corners](plots/vref_vs_temp.png)
+![VREF against the supply at the five corners](plots/line.png)
+![PSRR against frequency](plots/psrr.png)
+![start-up from a 10 us ramp](plots/startup.png)
+![VREF over 300 mismatch samples](plots/mc300_hist.png)
+![model against the transistors](plots/model_vs_whole.png)
+
+## Behavioural model
+
+model/qr_model.va is a Verilog-A model with the pins vbat, vss and vref, written for OpenVAF
+in continuous time only. It computes VREF from the same equation as the circuit: the pnp's
+VEB at the sum of its legs (saturation current IS(T) with EG and XTI), the four stages'
+n_s(T)*phi_t*F with a specific current per square that follows a power of T, the buffer's
+offset with its temperature and supply terms, and leg currents that follow the generator's
+law in T and VBAT. The output is one pole, the buffer's output resistance into the load, and
+slews at the buffer's tail current. The supply current follows its own law, and a smooth
+turn-on near 1.9 V stands in for the start-up.
+
+The parameters are fitted at each corner from block simulations (`python3 -m model.bench`,
+the model bench of signoff/quotaref.toml). The generator with its mirror, the pnp at the
+generator's law, the stack on ideal legs and the buffer are simulated separately, and
+model/fit.py fits each block's parameters. The bench writes the card as model_card.inc into
+its run folder (build/signoff/quotaref.sim.model/spec/model/CORNER/ after `signoff sim
+signoff/quotaref.toml model --corner CORNER`). To use the model:
+
+    openvaf model/qr_model.va -o qr_model.osdi
+
+and in the deck, with the card of the corner:
+
+    .include model_card.inc
+    nref vbat 0 vref qr_fit
+    .control
+    pre_osdi qr_model.osdi
+    .endc
+
+The model has no mismatch and no noise. Its turn-on is a fit to the DC supply sweep and has
+not been compared with the transistors on a ramp. It is valid from 2.5 to 3.6 V and 0 to
+70 C at the corner it was fitted to.
+
+## Sizing on thick oxide and the battery rail
+
+The g5v0d10v5 NMOS has a threshold near 0.8 V and a body factor of about 0.9 V^0.5. With all
+four stages on one grounded p-well, the top stage's gate would sit about 0.5 V higher, near
+2.6 V at fs_cold and 0 C by that estimate, above what a 2.5 V rail leaves after the PMOS leg.
+Each stage therefore sits in its own p-well over a deep n-well tied to vbat, with its bulk on
+the source of its bottom device. The top gate is then at 2.05 V at fs_cold, 2.5 V and 0 C,
+which leaves 0.45 V for the cascoded PMOS leg (doc/runs/headroom.txt, extracted core).
+The deep n-well to p-well junctions hang on low-impedance nodes of the stack, and every
+region's guard ring is drawn only as wide as its own rows, so little of vbat couples into the
+stack (PSRR 56.6 dB at 100 Hz at the worst corner, extracted).
+
+The kit's source slope factor n_s of these devices falls with temperature (1.504, 1.488 and
+1.451 at 0, 27 and 70 C, from the ACM fit of acm/isq.py), so an SCM stage at a constant
+inversion level is about 8 % short of PTAT. The first circuit, a generator with a MOS PTAT
+pair, gave a flat current and reached 301 to 307 ppm/C at every corner. The generator was
+redesigned to take its PTAT voltage from the bipolar: delta VEB of Q1 at 4 I0 against 24 units
+at 2 I0 is held across the triode device M1G of the generator's own SCM. Where n_s falls, F
+must rise, so the current rises with temperature, about as T^1.02 at tt (law_m of the fitted
+card) and 1.25 to 1.27 times over 0 to 70 C at the five corners. The stack then needs no
+resizing, and the box TC is 34 to 53 ppm/C.
+
+At 10 nA every device runs in weak or moderate inversion, where matching depends on gate area
+alone. Hence the long devices. Each mirror leg is four W2 L20 PMOS in series (160 um2 at i_f
+near 10, in series because the kit's devices are at most 20 um long) under a W8 L4 cascode
+in weak inversion, which needs only about four phi_t. The generator's pair and sink are W20 L20 units
+(400 um2), its SCM is one W4 L20 unit against two strings of nine, and the buffer's pair is
+two W2.5 L20 in series with four W1 L20 PMOS in series as its load. Every ratio is a count of
+identical units, since the kit's narrow-width shift of VT moves a ratio of different widths.
+The mismatch sigma of VREF is 0.49 % over 300 samples, inside the specification's 1 %.
+
+## Layout
+
+The core (generator, mirror, stack and pnp array) is drawn by layout/qr_core.tcl, a Magic
+script, in a box of 649 by 223 um (144 780 um2). The mirror is at the top left, the stack
+and the pnp array below it, and the generator at the right. signoff/core.toml holds it to the
+kit's DRC, LVS against the schematic and extraction. The buffer is not drawn.
+
+![the drawn core](plots/core_layout.png)
+
+## Limitations
+
+- The buffer is simulated as a schematic only, and its wiring is not extracted.
+- The supply current misses the 150 nA stretch target (166.6 nA at tt).
+- The generator's current mismatch is 7.3 % over 30 samples of the generator alone, over its
+  7 % budget (6.75 % over 300 samples of the whole reference). The output's mismatch meets
+  its limit.
+- The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
+  only.
+- There is no trim yet.
