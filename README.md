@@ -83,8 +83,8 @@ extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caug
 | Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.256 | V | ss_cold | 1.2417 | 1.256 | met (model, fitted to block simulations) |
 | Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.831 | ppm/C | ff_hot | 32.586 | 52.831 | met (model, fitted to block simulations) |
 
-.ci/run on a clean clone (netlists, layout, pytest, both sign-off configurations) took 3 min
-42 s on 8 cores.
+.ci/run on a clean clone with an empty HOME (netlists, layout, pytest, both sign-off
+configurations) took 3 min 37 s on 8 cores, at commit d7272a9.
 
 Not met: the stretch supply current (167 nA against 150 nA). Mismatch in CI: 30 samples at
 tt, fixed seeds; the 300-sample record gives 0.49 % (doc/runs/mc300.txt). The record of the
