@@ -59,13 +59,10 @@ def compare(grid, check):
 
 
 def run(work, name):
-    bench.prepare(work, name)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
-                       timeout=bench.TIMEOUT)
-    out = work / f"{name}.txt"
-    if r.returncode != 0 or not out.is_file():
-        raise RuntimeError(f"{name}.sp failed (exit {r.returncode}):\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
-    return out.read_text()
+    text = bench.run(work, name, [f"{name}.txt"])[f"{name}.txt"]
+    if text is None:
+        raise RuntimeError(f"{name}.sp wrote no {name}.txt")
+    return text
 
 
 def main():

@@ -46,6 +46,13 @@ def samples(path):
     return v, len(rows)
 
 
+def corner_curves(ax, bench):
+    """VREF in mV at the five corners from BENCH.txt of the bench's run folders."""
+    for c in CORNERS:
+        x, v = load(os.path.join(RUNS, f"quotaref.sim.{bench}", "spec", bench, c, f"{bench}.txt"))
+        ax.plot(x, v * 1e3, label=c)
+
+
 def save(fig, ax, xlabel, ylabel, title, name):
     """Label, grid and legend the axes, and write doc/plots/NAME."""
     ax.set_xlabel(xlabel)
@@ -60,9 +67,7 @@ def save(fig, ax, xlabel, ylabel, title, name):
 def main():
     os.makedirs(OUT, exist_ok=True)
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for c in CORNERS:
-        t, v = load(os.path.join(RUNS, "quotaref.sim.tc", "spec", "tc", c, "tc.txt"))
-        ax.plot(t, v * 1e3, label=c)
+    corner_curves(ax, "tc")
     save(fig, ax, "temperature (C)", "VREF (mV)",
          "quotaref: VREF against temperature (tc bench, extracted core)", "vref_vs_temp.png")
 
@@ -76,9 +81,7 @@ def main():
          "quotaref: start-up from a 10 us ramp into 20 pF (startup bench)", "startup.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for c in CORNERS:
-        v, vref = load(os.path.join(RUNS, "quotaref.sim.line", "spec", "line", c, "line.txt"))
-        ax.plot(v, vref * 1e3, label=c)
+    corner_curves(ax, "line")
     save(fig, ax, "VBAT (V)", "VREF (mV)",
          "quotaref: VREF against the supply (line bench, extracted core)", "line.png")
 

@@ -155,10 +155,43 @@ def run_notes(folder):
     return [line.strip() for line in text.splitlines() if line.strip().startswith("note:")]
 
 
+def fmt(x):
+    return f"{x:.0f}" if abs(x) >= 1e4 else f"{x:.4g}"
+
+
+def g4(x):
+    return f"{x:.4g}"
+
+
+def g5(x):
+    return f"{x:.5g}"
+
+
+OPERATING_POINT = [("generator current i0_na", "i0_na", g4, "nA"),
+                   ("VREF at the operating point", "vref_v", g5, "V")]
+
+
+def tt_run(args, bench, intro, rows):
+    """The one tt run of a single-point record: the intro and the table of its figures (rows of
+    label, figure, format, unit), the reasons it failed, and whether anything is left to read
+    (False when signoff gave a failure reason instead of figures)."""
+    run, why = only_run(read_log(args.log, bench), [name for _, name, _, _ in rows])
+    folder = Path(args.runs) / "tt"
+    out, failed = [intro, ""], []
+    if why:
+        failed += [why] + run_notes(folder)
+        if run.reason:
+            return folder, out, failed, False
+    else:
+        out += [table(["figure", "value", "unit"],
+                      [[label, form(run.figures[name]), unit] for label, name, form, unit in rows]), ""]
+    why = core_unextracted(folder)
+    if why:
+        failed.append(why)
+    return folder, out, failed, True
+
+
 # noise
-
-NOISE = ["i0_na", "vref_v", "onoise_10hz_nv", "onoise_1khz_nv", "onoise_band_uv"]
-
 
 def noise_parts(path):
     """Integrated output noise (V^2) of every generator, from `print all` of the noise2
@@ -209,36 +242,19 @@ def device_group(name, netlist):
     return f"{model[len('sky130_fd_pr__'):]} in {path}", "?"
 
 
-def fmt(x):
-    return f"{x:.0f}" if abs(x) >= 1e4 else f"{x:.4g}"
-
-
 def noise(args):
-    runs = read_log(args.log, "noise")
-    run, why = only_run(runs, NOISE)
-    out = [f"Output noise of VREF at typical (tt, 3.0 V, 27 C), {EXTRACTED}, 20 pF load "
-           "(benches/noise.sp). The figures are an estimate from ngspice .noise: small-signal, "
-           "linearised at the DC operating point. The supply source is taken as noiseless "
-           "behind its 10 ohm resistor.", ""]
-    folder = Path(args.runs) / "tt"
-    failed = []
-    if why:
-        failed += [why] + run_notes(folder)
-        if run.reason:
-            return out, failed
-    else:
-        f = run.figures
-        out += [table(["figure", "value", "unit"], [
-            ["generator current i0_na", f"{f['i0_na']:.4g}", "nA"],
-            ["VREF at the operating point", f"{f['vref_v']:.5g}", "V"],
-            ["output noise density at 10 Hz", fmt(f['onoise_10hz_nv']), "nV/sqrt(Hz)"],
-            ["output noise density at 1 kHz", fmt(f['onoise_1khz_nv']), "nV/sqrt(Hz)"],
-            ["output noise, 0.1 Hz to 10 Hz", f"{f['onoise_band_uv']:.4g}", "uV rms"],
-        ]), ""]
-
-    why = core_unextracted(folder)
-    if why:
-        failed.append(why)
+    folder, out, failed, more = tt_run(
+        args, "noise",
+        f"Output noise of VREF at typical (tt, 3.0 V, 27 C), {EXTRACTED}, 20 pF load "
+        "(benches/noise.sp). The figures are an estimate from ngspice .noise: small-signal, "
+        "linearised at the DC operating point. The supply source is taken as noiseless "
+        "behind its 10 ohm resistor.",
+        OPERATING_POINT + [
+            ("output noise density at 10 Hz", "onoise_10hz_nv", fmt, "nV/sqrt(Hz)"),
+            ("output noise density at 1 kHz", "onoise_1khz_nv", fmt, "nV/sqrt(Hz)"),
+            ("output noise, 0.1 Hz to 10 Hz", "onoise_band_uv", g4, "uV rms")])
+    if not more:
+        return out, failed
     rows = read_columns(folder / "noise.txt", 2)
     decades = [r for r in rows if abs(math.log10(r[0]) - round(math.log10(r[0]))) < 1e-6]
     dens = [[f"{r[0]:g}", fmt(math.sqrt(r[1]) * 1e9) if r[1] > 0 else f"not positive ({r[1]:.3g} V^2/Hz)"]
@@ -280,34 +296,17 @@ def noise(args):
 
 # psrr
 
-PSRR = ["i0_na", "vref_v", "psrr_10hz_db", "psrr_100hz_db", "psrr_1khz_db", "psrr_10khz_db"]
-
-
 def psrr(args):
-    runs = read_log(args.log, "psrr_sweep")
-    run, why = only_run(runs, PSRR)
-    out = [f"Supply rejection of VREF against frequency at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
-           "20 pF load (benches/psrr_sweep.sp): AC analysis at the DC operating point, 1 V on "
-           "the supply behind 10 ohm, 0.1 Hz to 1 MHz at 20 points a decade.", ""]
-    folder = Path(args.runs) / "tt"
-    failed = []
-    if why:
-        failed += [why] + run_notes(folder)
-        if run.reason:
-            return out, failed
-    else:
-        f = run.figures
-        out += [table(["figure", "value", "unit"], [
-            ["generator current i0_na", f"{f['i0_na']:.4g}", "nA"],
-            ["VREF at the operating point", f"{f['vref_v']:.5g}", "V"],
-            ["PSRR at 10 Hz", f"{f['psrr_10hz_db']:.4g}", "dB"],
-            ["PSRR at 100 Hz", f"{f['psrr_100hz_db']:.4g}", "dB"],
-            ["PSRR at 1 kHz", f"{f['psrr_1khz_db']:.4g}", "dB"],
-            ["PSRR at 10 kHz", f"{f['psrr_10khz_db']:.4g}", "dB"],
-        ]), ""]
-    why = core_unextracted(folder)
-    if why:
-        failed.append(why)
+    folder, out, failed, more = tt_run(
+        args, "psrr_sweep",
+        f"Supply rejection of VREF against frequency at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
+        "20 pF load (benches/psrr_sweep.sp): AC analysis at the DC operating point, 1 V on "
+        "the supply behind 10 ohm, 0.1 Hz to 1 MHz at 20 points a decade.",
+        OPERATING_POINT + [(f"PSRR at {f}", f"psrr_{name}_db", g4, "dB")
+                           for f, name in (("10 Hz", "10hz"), ("100 Hz", "100hz"),
+                                           ("1 kHz", "1khz"), ("10 kHz", "10khz"))])
+    if not more:
+        return out, failed
     rows = read_columns(folder / "psrr_sweep.txt", 2)
     if args.csv:
         with open(args.csv, "w", newline="") as handle:

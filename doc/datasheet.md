@@ -3,7 +3,8 @@
 quotaref is a resistorless voltage reference for the always-on domain of a battery-powered
 sensor chip. It runs straight from the battery rail, draws 167 nA at 3.0 V and 27 C, and holds
 its untrimmed output at 1.251 V within 34 to 53 ppm/C over 0 to 70 C at the five process
-corners. Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
+corners (extracted core with the schematic buffer, in the signoff run of "Electrical
+characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
 The output is buffered and drives 1 to 20 pF, for example the input of the 1.8 V regulator,
 the ADC reference input and the retention memory's bias.
 
@@ -29,7 +30,8 @@ The circuit has four blocks in the core and a buffer:
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
 | buffer | qr_buf | five-transistor OTA in unity gain, NMOS input pair, tail of four I0, dominant pole at the load |
 
-I0 is about 10.4 nA at 27 C and rises about 1.26 times from 0 to 70 C. The generator makes
+I0 is about 10.4 nA at 27 C (op bench, extracted core) and rises 1.25 to 1.27 times from 0
+to 70 C at the five corners (doc/runs/igen_law.txt, schematic netlists). The generator makes
 that law because the kit's source slope factor falls with temperature (see "Sizing on thick
 oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and iq).
 
