@@ -55,9 +55,9 @@ signoff: netlists layout
 crossings: netlists
 	signoff run signoff/crossings/crossings.toml
 
-# The main job (README, "Use"): the whole reference at typical, 3.0 V, 27 C, printing VREF,
-# IDD and the generator's current (bench op) and TC (bench tc), on the schematic netlists.
-main: netlists
+# the main job: VREF, IDD, I0 and TC at typical, 3.0 V, 27 C, on the extracted core and the
+# schematic buffer
+main: netlists layout
 	signoff sim signoff/quotaref.toml op --corner tt --samples 0 --at vdd=3.0 | grep -E "^op tt vdd=3.0:"
 	signoff sim signoff/quotaref.toml tc --corner tt | grep -E "^tc tt"
 

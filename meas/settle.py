@@ -132,13 +132,20 @@ def parse(argv):
     p.add_argument("--scale", type=float, default=1.0, help="factor applied to the vector")
     p.add_argument("--from", dest="t_from", type=float, metavar="T",
                    help="check the band from T seconds on (default: the first sample)")
+    p.add_argument("--origin", type=float, default=0.0, metavar="T",
+                   help="print the time from T seconds on (default 0)")
+    p.add_argument("--peak", metavar="NAME",
+                   help="also print NAME = the peak from --from on over the final, in %%")
     a = p.parse_args(argv)
     numbers = [a.band, *a.final, *a.range, a.scale]
-    numbers += [x for x in (a.settled_abs, a.settled_rel, a.t_from) if x is not None]
+    numbers += [x for x in (a.settled_abs, a.settled_rel, a.t_from, a.origin) if x is not None]
     if not all(math.isfinite(x) for x in numbers):
         p.error("option values must be finite numbers")
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", a.name):
-        p.error(f"--name {a.name!r} is not a figure name")
+    for name in (a.name, a.peak):
+        if name is not None and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", name):
+            p.error(f"{name!r} is not a figure name")
+    if a.peak == a.name:
+        p.error("--peak needs a name of its own")
     if not 0 < a.band < 1:
         p.error("--band must be a fraction between 0 and 1")
     if not 0 <= a.final[0] < a.final[1]:
@@ -153,7 +160,7 @@ def parse(argv):
 
 
 def measure(a):
-    """Return (figure in ms, reason or None) for parsed options `a`."""
+    """Return (time in ms, reason or None, peak in % or None) for parsed options `a`."""
     t, v = read_wrdata(a.file, a.column)
     v = v * a.scale
     t0, t1 = a.final
@@ -176,25 +183,32 @@ def measure(a):
                        f" limit {limit:.4g}")
     if not a.range[0] <= final <= a.range[1]:
         reasons.append(f"final {final:.6g} outside {a.range[0]:g}..{a.range[1]:g}")
+    peak = None
+    if not reasons and final > 0:
+        peak = (clip(t, v, t_from, t[-1])[1].max() / final - 1) * 100
     t_exit = last_exit(t, v, final, tol, t_from)
     if t_exit is None:
         reasons.append(f"outside the band at the last sample: {v[-1]:.6g} against"
                        f" {final:.6g} +- {tol:.4g}")
     if reasons:
-        return t[-1] * 1e3, "; ".join(reasons)
-    return t_exit * 1e3, None
+        return (t[-1] - a.origin) * 1e3, "; ".join(reasons), peak
+    return max(t_exit - a.origin, 0.0) * 1e3, None, peak
 
 
 def main(argv=None):
     a = parse(argv)
     try:
-        figure, reason = measure(a)
+        figure, reason, peak = measure(a)
     except InputError as e:
         print(f"settle: error: {e}", file=sys.stderr)
         return 2
     print(f"{a.name} = {figure:.6g}")
+    if a.peak and peak is not None:
+        print(f"{a.peak} = {peak:.6g}")
     if reason:
         print(f"note: {a.name} is the stop time: {reason}")
+    if a.peak and peak is None:
+        print(f"note: no {a.peak}: the final is not a settled positive value in range")
     return 0
 
 

@@ -303,3 +303,96 @@ def test_missing_option(tmp_path, drop):
     i = args.index(drop)
     del args[i: i + (3 if drop in ("--final", "--range") else 2)]
     assert_refused(run(f, *args))
+
+
+# --- peak over the final --------------------------------------------------------------
+
+PEAK = STARTUP + ["--peak", "peak_pct"]
+
+
+def figures(r):
+    """Every NAME = value line of a successful run, and its notes."""
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    values = dict(ln.split(" = ") for ln in lines if FIGURE.match(ln))
+    notes = [ln for ln in lines if ln.startswith("note:")]
+    assert len(values) + len(notes) == len(lines), r.stdout
+    return {k: float(v) for k, v in values.items()}, notes
+
+
+def test_known_overshoot(tmp_path):
+    # 1.3 V at 0.5 ms over a final of 1.25 V: 4 %, not 2 or 8 (a factor of 2) nor 0.04
+    t, v = pwl([(0, 0), (0.5, 1.3), (1.0, 1.25), (6, 1.25)])
+    values, notes = figures(run(wrdata(tmp_path / "w", t, v), *PEAK))
+    assert values["peak_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert values["t_settle_ms"] == pytest.approx(0.5 + 0.5 * (1.3 - 1.2625) / 0.05, abs=1e-3)
+    assert notes == []
+
+
+@pytest.mark.parametrize("first, second", [(1.2875, 1.325), (1.325, 1.2875)])
+def test_unequal_peaks_either_order(tmp_path, first, second):
+    t, v = pwl([(0, 0), (0.4, first), (0.8, 1.25), (1.2, second), (1.6, 1.25), (6, 1.25)])
+    values, _ = figures(run(wrdata(tmp_path / "w", t, v), *PEAK))
+    assert values["peak_pct"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_monotonic_rise_has_no_peak(tmp_path):
+    t = np.linspace(0, 6e-3, 12001)
+    values, _ = figures(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU, 1.25)), *PEAK))
+    assert 0 <= values["peak_pct"] < 1e-4
+
+
+def test_peak_from(tmp_path):
+    # a 10 % surge before the dip is left out with --from, a 2 % one after it counts
+    t, v = pwl([(0, 0), (0.5, 1.375), (1, 1.25), (3, 1.25), (3.1, 0.8), (4, 0.8),
+                (4.3, 1.275), (4.6, 1.25), (8, 1.25)])
+    args = ["--name", "t_back_ms", "--band", "0.01", "--final", "7.5e-3", "8e-3",
+            "--settled-abs", "1e-3", "--range", "1.12", "1.28", "--peak", "peak_pct"]
+    values, _ = figures(run(wrdata(tmp_path / "w", t, v), *args, "--from", "4.0e-3"))
+    assert values["peak_pct"] == pytest.approx(2.0, abs=1e-3)
+    values, _ = figures(run(wrdata(tmp_path / "w", t, v), *args))
+    assert values["peak_pct"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_origin(tmp_path):
+    # step at 3.0..3.01 ms, back in the band at 3.3775 ms: 0.3675 ms after the step's end
+    t, v = pwl([(0, 1.25), (3, 1.25), (3.01, 1.3), (3.5, 1.25), (6, 1.25)])
+    args = ["--name", "t_back_ms", "--band", "0.01", "--final", "5.5e-3", "6e-3",
+            "--settled-abs", "1e-3", "--range", "1.12", "1.28", "--from", "3e-3",
+            "--origin", "3.01e-3", "--peak", "peak_pct"]
+    values, _ = figures(run(wrdata(tmp_path / "w", t, v), *args))
+    assert values["t_back_ms"] == pytest.approx(0.3675, abs=1e-3)
+    assert values["peak_pct"] == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("corners", [[(0, 1.25), (6, 1.25)],
+                                     [(0, 1.25), (3, 1.25), (3.004, 1.3), (3.008, 1.25), (6, 1.25)]])
+def test_origin_back_before_it(tmp_path, corners):
+    # never out of the band, or back in it before the origin: 0, never negative
+    t, v = pwl(corners)
+    args = ["--name", "t_back_ms", "--band", "0.01", "--final", "5.5e-3", "6e-3",
+            "--settled-abs", "1e-3", "--range", "1.12", "1.28", "--origin", "3.01e-3"]
+    values, _ = figures(run(wrdata(tmp_path / "w", t, v), *args))
+    assert values["t_back_ms"] == 0
+
+
+def test_dead_output_has_no_peak(tmp_path):
+    t, v = pwl([(0, 0), (6, 0)])
+    values, notes = figures(run(wrdata(tmp_path / "w", t, v), *PEAK))
+    assert "peak_pct" not in values
+    assert values["t_settle_ms"] == pytest.approx(6.0)
+    assert any("no peak_pct" in n for n in notes)
+
+
+def test_peak_garbled_file(tmp_path):
+    path = tmp_path / "w"
+    path.write_text(" 0.0 0.0\n 1.0e-3 1.3\n 2.0e-3 abc\n 6.0e-3 1.25\n")
+    r = run(path, *PEAK)
+    assert r.returncode == 2 and r.stdout == ""
+
+
+@pytest.mark.parametrize("peak", ["t_settle_ms", "9peak", "peak pct"])
+def test_bad_peak_name(tmp_path, peak):
+    t, v = pwl([(0, 0), (6, 1.25)])
+    r = run(wrdata(tmp_path / "w", t, v), *STARTUP, "--peak", peak)
+    assert r.returncode == 2 and r.stdout == ""

@@ -86,6 +86,14 @@ extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caug
 .ci/run on a clean clone with an empty HOME (netlists, layout, pytest, both sign-off
 configurations) took 3 min 37 s on 8 cores, at commit d7272a9.
 
+VREF's peak over its final value is judged on the start-up ramp, after the 0.3 V brown-out and
+after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a 2.0 V plateau). The landed
+start-up misses it: `signoff sim signoff/quotaref.toml startup`, `brownout` and `step` on the
+extracted core (2026-12-25) give 9.3..60.1 % on the ramp, 12.9..60.2 % after the brown-out and up
+to 52.0 % from the 2.0 V plateau. The steps between 2.5 and 3.6 V peak at 3.3 % (down) and
+2.2 % (up) and are back within 1 % in 0.35 ms. These rows stand on signoff/pending, and the
+redesigns tried are in doc/attempts/overshoot-1..3.md.
+
 Not met: the stretch supply current (167 nA against 150 nA). Mismatch in CI: 30 samples at
 tt, fixed seeds; the 300-sample record gives 0.49 % (doc/runs/mc300.txt). The record of the
 generator's redesign is doc/attempts/tc-3.md; the generator's law and matching (schematic)
@@ -140,7 +148,8 @@ All but the model grid simulate the extracted core with the schematic buffer.
 
 The main job, the whole reference at typical (tt, 3.0 V, 27 C), printing VREF (vref_v), the
 supply current (idd_na), the generator's current (i0_na) and the temperature coefficient
-(tc_ppm), on the schematic netlists:
+(tc_ppm). It builds the netlists and the drawn core first, and simulates the extracted core
+with the schematic buffer:
 
     make main
 

@@ -192,3 +192,20 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   braced sum in a B source as bare text, so only the last term was scaled by the law, and the
   emitter current rose 4.9 % over 0..70 C instead of 26 %.
 - Fix: the sum is its own parameter (ie_0). model_err_mv 0.105 mV at tt.
+
+## Start-up redesign: a release that holds itself
+- What: a keeper on st (a PMOS from vbat with its gate on u) made the release set-only, and the
+  generator then missed the 1.2 V brown-out row at every corner (3.8..6.1 ms, schematic).
+- Cause: at 1.2 V the keeper holds st at vbat, so the release stays set and nothing injects when
+  the supply returns. The starved generator (0.06..0.3 nA) recovers on its own in about 2 ms.
+- Fix: no keeper, st is held by the I0/8 copy and its capacitor (doc/attempts/overshoot-2.md).
+
+## Start-up redesign: the operating point with the injectors on
+- What: with the redesigned start-up the tc and line sweeps and the psrr and pm operating points
+  lost the live state at several corners (extracted core).
+- Cause: the operating point did not converge from the nodesets (gmin and source stepping
+  failed), and ngspice's transient operating point ended in a state with the injectors on. With a
+  cascoded copy a state with pc high and the copy cut off was a true DC solution as well. The
+  nodesets are set for 27 C, about 0.1 V off at 0 C.
+- Fix: none yet, the landed start-up stays (doc/attempts/overshoot-3.md). The copy lost its
+  cascode; nodesets within 50 mV of the transient's node voltages converged at ff_hot, 0 C.
