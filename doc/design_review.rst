@@ -152,3 +152,54 @@ Second-round cases are numbered S1.., the revision's V1..V5, after the first rou
        value within 2 ms of the return, every corner, both supply ends.
      - deep_brownout row in signoff/quotaref.toml
      - met: back 0.38..0.40 ms after the return (4.40..4.42 ms absolute)
+   * - W1
+     - Centring the untrimmed curve through the stack puts vref_typical over 1.26 V.
+     - serious
+     - Not built yet: the slope is to come from the generator's law, with the trim.
+     - tc and op rows (the trim's work)
+     - open
+   * - W2
+     - A trim target of 1.2500 V undoes the centring.
+     - serious
+     - Not built yet: the target is to be the untrimmed VREF at tt, 27 C and 3.0 V.
+     - the trim bench (the trim's work)
+     - open
+   * - W3
+     - Four bits of whole W2 L8 units cannot give +-21 mV with steps of 2.5 mV.
+     - serious
+     - Not built yet: five bits, the smallest groups made of parallel units.
+     - the trim bench's step rows (the trim's work)
+     - open
+   * - W4
+     - A release referenced to vss still fires on a downward supply step.
+     - serious
+     - Step bench and rows: 10 us steps 3.6 -> 2.5 V, 2.5 -> 3.6 V and from a 2.0 V plateau,
+       peak at most 5 % and back within 1 % in 1 ms. A release held by an I0/8 copy and its
+       capacitor, cleared when st follows the supply under two NMOS thresholds, was tried
+       (doc/attempts/overshoot-1..3.md) and is not landed.
+     - step_* rows in signoff/quotaref.toml
+     - landed start-up, extracted (signoff sim, 2026-12-25): down 3.0..3.3 %, up 1.6..2.2 %,
+       both back in 0.35 ms; from the 2.0 V plateau up to 52 % (pending)
+   * - W5
+     - A start-up copy of a whole I0 breaks the detector's budget.
+     - minor
+     - The tried release copy is I0/8 (eight W0.5 L20 in series); with it idd was 166.6 nA at tt
+       on the extracted core (doc/attempts/overshoot-3.md). The landed copy is I0/6.
+     - idd row
+     - landed: idd 166.6 nA at tt (signoff run in README.md)
+   * - S3
+     - Start-up overshoot: on the 10 us ramp VREF peaks 10..60 % over its final value, the
+       injector MINJ0 surging I0 9..17 times until st climbs within 1 V of vbat.
+     - serious
+     - Rows startup_peak (both supply and temperature ends) and deep_brownout_peak, at most
+       5 %; three redesigns recorded (doc/attempts/overshoot-1..3.md), the third meets them on
+       the extracted core but its DC and AC benches lose the live state.
+     - startup_peak, startup_peak_temp_ends, deep_brownout_peak rows
+     - landed start-up, extracted (signoff sim, 2026-12-25): 9.3..60.1 % on the ramp,
+       12.9..60.2 % after the 0.3 V brown-out (pending)
+   * - L1
+     - The generator and the mirror are placed by a netlist-driven row router, not for matching.
+     - serious
+     - Not built yet: the core redrawn for matching is the layout's work.
+     - core_area and the layout's matching row (the layout's work)
+     - open
