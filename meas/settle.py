@@ -1,38 +1,3 @@
-"""Settling time of a waveform written by ngspice `wrdata` (design review R5).
-
-Usage (the startup bench; igen_start uses --band 0.05 --settled-rel 0.01 and its own range):
-
-    python3 -m meas.settle FILE --name t_settle_ms --band 0.01 --final 5e-3 6e-3 \\
-        --settled-abs 1e-3 --range 1.12 1.28 [--column 1] [--scale 1] [--from T]
-
-A negative value in exponent form must be joined to its option (`--scale=-1e9`): argparse
-reads a separate `-1e9` as an option name and refuses the command.
-
-Input. `wrdata FILE v(a) v(b)` writes rows `t a t b` (with `set wr_singlescale`: `t a b`).
-Time is column 0, in seconds; --column is the file column (0-based) of the measured vector.
-v(t) is the piecewise-linear curve through the samples of that column, times --scale; every
-level below (final, settled limit, range) is in those scaled units.
-
-Definition, with [T0, T1] the final window (--final T0 T1, seconds):
-    final     = (1 / (T1 - T0)) * integral of v dt over [T0, T1]   (trapezoids on the
-                interpolated curve: a time-weighted mean, the samples are not evenly spaced)
-    settled   : max v - min v over [T0, T1] < --settled-abs, or < --settled-rel * |final|
-    in range  : LO <= final <= HI                                   (--range LO HI)
-    band      : |v - final| <= --band * |final|
-    t_settle  = the last exit from the band: the end of the last excursion of v outside the
-                band, i.e. the band-edge crossing after the last sample outside it (linear
-                interpolation), in ms; 0 if no sample from t = 0 (or --from T) on is outside.
-
-The figure is printed on stdout as `NAME = value`. The final comes from the same run, so a
-run that ends while v is still moving, or a dead output (band of zero width), would pass on
-that definition alone. Hence: if the final is not settled, or is out of range, or v is outside
-the band at the last sample, the figure is the run's stop time (last time in the file, in ms),
-followed by one line `note: ...` giving the reason; exit status 0, the limit fails by itself.
-
-Faulty input (missing or empty file, a non-numeric, non-finite or ragged line, fewer than two
-samples, time not strictly increasing, a final window outside the data or holding no sample,
-a bad option) exits with status 2, a message on stderr and no figure.
-"""
 import argparse
 import math
 import re
@@ -159,6 +124,9 @@ def parse(argv):
     return a
 
 
+# The final comes from the same run, so a run still moving at its end, or a dead output with a
+# band of zero width, would pass on the last exit alone. Such a run prints its stop time, which
+# fails the limit by itself, and a note with the reason.
 def measure(a):
     """Return (time in ms, reason or None, peak in % or None) for parsed options `a`."""
     t, v = read_wrdata(a.file, a.column)

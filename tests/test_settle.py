@@ -1,9 +1,3 @@
-"""Tests of meas/settle.py, the settling-time measurement of the startup and igen_start benches.
-
-Waveforms are generated here and written as ngspice `wrdata` writes them (8 significant
-digits); the script is run as the benches run it, `python3 -m meas.settle`. Times in the
-expected values are in ms, as the figure is.
-"""
 import math
 import re
 import subprocess
@@ -17,6 +11,8 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from meas.settle import final_window  # noqa: E402
 FIGURE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]* = \S+$")
+
+# waveforms are written as wrdata writes them (8 digits), times in ms
 
 # startup row: +-1 % band, final from 5..6 ms, settled < 1 mV, 1.12..1.28 V
 STARTUP = ["--name", "t_settle_ms", "--band", "0.01", "--final", "5e-3", "6e-3",

@@ -6,7 +6,7 @@ S {}
 E {}
 T {qr_igen: self-biased current generator, PTAT from the pnp pair, with start-up} -300 -1300 0 0 0.4 0.4 {}
 T {branches A (3 units, into the pair diode MA), B (pg, diode of the mirror) and C (M2G): every unit is four W2 L20 in series, i_f about 6 at 10 nA,
-160 um2 a unit for the branch ratios (sigma(I0)/I0 about 5 %); the W8 L4 cascodes on pc hold every main device at the same VSD} -300 -1250 0 0 0.2 0.2 {}
+160 um2 a unit for the branch ratios (sigma(I0)/I0 about 7 %); the W8 L4 cascodes on pc hold every main device at the same VSD} -300 -1250 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -1140 0 0 {name=p1 lab=vbat}
 C {devices/iopin.sym} -300 -1100 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} -300 -1060 0 0 {name=p3 lab=pg}

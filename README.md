@@ -73,8 +73,8 @@ extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caug
 | Temperature coefficient at typical (stretch) | at most 50 | 42.138 | ppm/C | tt | 42.138 | 42.138 | met (extracted core, schematic buffer; stretch) |
 | Total supply current at typical (stretch) | at most 150 | 166.61 | nA | tt | 166.61 | 166.61 | missed (extracted core, schematic buffer; stretch) |
 | Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.303 | ms | sf_cold vdd=2.5 | 4.8375 | 8.303 | met (extracted core) |
-| Self-biased current generator: current within 5 % of final after a {vdd} -> 1.2 V -> {vdd} brown-out (supply back at 2.02 ms) | at most 3.02 | 2.5688 | ms | fs_cold vdd=3.6 | 2.5055 | 2.5688 | met (extracted core) |
-| VREF back within 1 % of its value before a {vdd} -> 0.3 V (1 ms) -> {vdd} brown-out, supply back at 4.02 ms | at most 6.02 | 4.5015 | ms | ss_cold vdd=2.5 | 4.4688 | 4.5015 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5688 | ms | fs_cold vdd=3.6 | 2.5055 | 2.5688 | met (extracted core) |
+| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5015 | ms | ss_cold vdd=2.5 | 4.4688 | 4.5015 | met (extracted core, schematic buffer) |
 | Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.58669 | ms | ss_cold temp=70 vdd=2.5 | 0.46778 | 0.58669 | met (extracted core, schematic buffer) |
 | Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.773 | deg | ff_hot cload=1e-12 temp=0 | 63.773 | 88.29 | met (extracted core, schematic buffer) |
 | PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.581 | dB | sf_cold temp=0 | 56.581 | 60.459 | met (extracted core, schematic buffer) |
