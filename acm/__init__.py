@@ -1,5 +1,5 @@
 """ACM (advanced compact model) sizing of the quotaref SCM PTAT stack and of its current
-generator. Hand-written.
+generator.
 
 The unified current-control model (UICM) of the ACM gives a MOSFET's drain current as
 I_D = I_S * (i_f - i_r), with the specific current I_S = I_SQ * W/L and the forward and

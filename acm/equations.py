@@ -1,5 +1,5 @@
 """ACM equations: inversion level, the SCM's middle-node voltage and its slope, alpha of a
-stage. Hand-written.
+stage.
 
 All voltages are normalised to the thermal voltage phi_t = k*T/q unless a name says volts.
 """

@@ -1,4 +1,4 @@
-"""Current I0 of the self-biased generator qr_igen by the ACM. Hand-written.
+"""Current I0 of the self-biased generator qr_igen by the ACM.
 
 The NMOS pair MA, MB at equal current density copies VEB(Q1) to the node x, so the SCM of
 M1G (triode, x down to en) and M2G (diode, source x) holds delta VEB of the two pnp sites:

@@ -1,5 +1,5 @@
 """Specific current per square I_SQ and source slope factor n_s of a unit nfet_g5v0d10v5,
-fitted on the kit's models with ngspice. Hand-written.
+fitted on the kit's models with ngspice.
 
 Source-referenced fit (used for every SCM). The unit, bulk at 0 and drain on its gate
 (saturated, as M2 of a stage), is swept in V_S at a grid of fixed V_G, and

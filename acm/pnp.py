@@ -1,5 +1,5 @@
 """V_EB of the kit's vertical pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) from its
-Gummel-Poon card. Hand-written.
+Gummel-Poon card.
 
 With base and collector at ground the emitter current of one unit is
 

@@ -1,4 +1,4 @@
-"""Sizing of the quotaref SCM PTAT stack (qr_scm) by the ACM. Hand-written.
+"""Sizing of the quotaref SCM PTAT stack (qr_scm) by the ACM.
 
 Stage k (unit nfet W2 L8, M2 = P parallel units, M1 = N_k series units, bulk = M1 source,
 legs I_k into the gates, so S2/S1 = P*N_k):

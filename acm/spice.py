@@ -1,4 +1,4 @@
-"""ngspice runs for the ACM scripts. Hand-written.
+"""ngspice runs for the ACM scripts.
 
 Every run is `ngspice -b` in a fresh temporary folder with its own .spiceinit (one thread,
 ngbehavior=hsa as in the sign-off runs) and the kit's combined models. Every MOS is a unit

@@ -1,4 +1,4 @@
-"""The model bench of quotaref, run by signoff at each corner. Hand-written."""
+"""The model bench of quotaref, run by signoff at each corner."""
 import os
 import re
 import shutil

@@ -1,4 +1,4 @@
-"""Parameters of qr_model.va from block simulations. Hand-written.
+"""Parameters of qr_model.va from block simulations.
 
 Every fit takes temperatures in degrees Celsius and works in kelvin against T0.
 """

@@ -1,4 +1,4 @@
-"""Tests of the ACM sizing of the SCM PTAT stack in acm/. Hand-written."""
+"""Tests of the ACM sizing of the SCM PTAT stack in acm/."""
 import math
 import sys
 from pathlib import Path

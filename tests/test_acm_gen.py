@@ -1,5 +1,5 @@
 """Tests of the generator's loop in acm/: delta VEB of two pnp sites, the SCM's slope g and the
-solve of I0. Hand-written."""
+solve of I0."""
 import math
 import os
 import sys

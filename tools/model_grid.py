@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The model's VREF over the supply and temperature grid, checked against the whole reference
-at a few points. Hand-written.
+at a few points.
 
     python3 tools/model_grid.py RUN_DIR CSV
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plots the main curves of quotaref from the runs that signoff sim leaves in build/ and the
-records in doc/runs/ (`make plots`). Hand-written; the PNG files in doc/plots/ are generated
+records in doc/runs/ (`make plots`). The PNG files in doc/plots/ are generated
 by it. A missing run folder or data file stops the script with an error.
 """
 import csv
