@@ -94,6 +94,7 @@ def parse(argv):
                    help="the final must lie in [LO, HI] (after --scale)")
     p.add_argument("--column", type=int, default=1,
                    help="file column of the vector, 0-based; time is column 0 (default 1)")
+    # argparse reads a separate "-1e9" as an option name: write it joined, --scale=-1e9
     p.add_argument("--scale", type=float, default=1.0, help="factor applied to the vector")
     p.add_argument("--from", dest="t_from", type=float, metavar="T",
                    help="check the band from T seconds on (default: the first sample)")
