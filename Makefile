@@ -52,7 +52,7 @@ signoff: netlists layout
 	  echo "== signoff/pending (rows not met and parts not built yet)"; cat signoff/pending; exit $$st
 
 # crossings outside the locked corners, run once outside CI (doc/runs/crossings.txt)
-crossings: netlists
+crossings: netlists layout
 	signoff run signoff/crossings/crossings.toml
 
 # the main job: VREF, IDD, I0 and TC at typical, 3.0 V, 27 C, on the extracted core and the

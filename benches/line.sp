@@ -1,9 +1,9 @@
-* line: VREF against the supply, 2.5..3.6 V
+* line: VREF against the supply, 2.5..3.6 V, an operating point every 50 mV
 .include ../spice/qr_core.spice
-.include nodeset.inc
-.nodeset v(vref)=1.24
+.include live.inc
 
-vsup vs 0 {vdd}
+* up to the corner's supply, then down to 2.5 V where the sweep starts
+vsup vs 0 dc {vdd} pwl(0 0 10u {vdd} 1.5m {vdd} 2m 2.5)
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
@@ -12,23 +12,28 @@ xbuf vbat 0 vptat vref vref ib qr_buf
 
 .control
 set num_threads=1
-save v(vref) i(vmib)
-dc vsup 2.5 3.6 0.05
-wrdata line.txt v(vref)
-let vmax = maximum(v(vref))
-let vmin = minimum(v(vref))
-let vavg = mean(v(vref))
-let line_pct_per_v = (vmax - vmin) / (vavg * 1.1) * 100
-let i0_na = minimum(i(vmib)) * 1e9
-echo "i0_na = $&i0_na"
-let vref_2v5_v = v(vref)[0]
-let vref_3v6_v = v(vref)[22]
+save i(vsup) i(vmib)
+.include live_start.ctl
+set sweep_from = 2.5
+set sweep_step = 0.05
+set sweep_count = 23
+.include live_sweep.ctl
+wrdata line.txt vref_points
+
+let vmax = maximum(vref_points)
+let vmin = minimum(vref_points)
+let line_pct_per_v = (vmax - vmin) / (mean(vref_points) * 1.1) * 100
+let vref_2v5_v = vref_points[0]
+let vref_3v6_v = vref_points[22]
+echo "i0_min_na = $&i0_min_na"
+echo "i0_max_na = $&i0_max_na"
+echo "injector_vsg_v = $&injector_vsg_v"
 echo "vref_2v5_v = $&vref_2v5_v"
 echo "vref_3v6_v = $&vref_3v6_v"
-if i0_na > 5 and vmin > 1.12 and vmax < 1.28
+if live and vmin > 1.12 and vmax < 1.28
   echo "line_pct_per_v = $&line_pct_per_v"
 else
-  echo "note: generator current $&i0_na nA or vref from $&vmin V to $&vmax V out of range: no figure"
+  echo "note: not the live state at every point (injectors' VSG up to $&injector_vsg_v V, I0 from $&i0_min_na to $&i0_max_na nA) or vref from $&vmin V to $&vmax V: no figure"
 end
 .endc
 .end

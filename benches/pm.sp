@@ -1,7 +1,7 @@
 * pm: phase margin of the buffer's unity-gain loop
 .include ../spice/qr_core.spice
 
-vsup vs 0 {vdd}
+vsup vs 0 dc {vdd} pwl(0 0 10u {vdd})
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
@@ -10,17 +10,16 @@ vi inn vref dc 0 ac 0
 ii 0 inn dc 0 ac 0
 .include load.inc
 
-.include nodeset.inc
-.nodeset v(vref)=1.24 v(inn)=1.24
+.include live.inc
 
 .control
 set num_threads=1
-op
-let i0_na = i(vmib)*1e9
+save i(vmib) i(vi) inn
+.include live_start.ctl
+.include live_point.ctl
 let vref_v = v(vref)
-echo "i0_na = $&i0_na"
 echo "vref_v = $&vref_v"
-if i0_na > 5 and vref_v > 1.12 and vref_v < 1.28
+if live and vref_v > 1.12 and vref_v < 1.28
   alter vi acmag=1
   ac dec 50 1 1e7
   alter vi acmag=0
@@ -34,7 +33,7 @@ if i0_na > 5 and vref_v > 1.12 and vref_v < 1.28
   let pm_deg = 180 + tdeg_ugf
   echo "pm_deg = $&pm_deg"
 else
-  echo "note: generator current $&i0_na nA or vref $&vref_v V out of range: no figures"
+  echo "note: not the live state (injectors' VSG $&injector_vsg_v V, I0 $&i0_na nA) or vref $&vref_v V: no figures"
 end
 .endc
 .end

@@ -1,9 +1,8 @@
 * psrr_sweep: supply rejection of VREF from 0.1 Hz to 1 MHz, 20 pF load
 .include ../spice/qr_core.spice
-.include nodeset.inc
-.nodeset v(vref)=1.24
+.include live.inc
 
-vsup vs 0 dc {vdd} ac 1
+vsup vs 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
@@ -13,9 +12,9 @@ xbuf vbat 0 vptat vref vref ib qr_buf
 .control
 set num_threads=1
 set wr_singlescale
-op
-let i0_na = i(vmib) * 1e9
-echo "i0_na = $&i0_na"
+save i(vmib)
+.include live_start.ctl
+.include live_point.ctl
 let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 
@@ -30,13 +29,13 @@ let psrr_10hz_db = -g10
 let psrr_100hz_db = -g100
 let psrr_1khz_db = -g1k
 let psrr_10khz_db = -g10k
-if op1.i0_na > 5 and op1.vref_v > 1.12 and op1.vref_v < 1.28
+if op1.live and op1.vref_v > 1.12 and op1.vref_v < 1.28
   echo "psrr_10hz_db = $&psrr_10hz_db"
   echo "psrr_100hz_db = $&psrr_100hz_db"
   echo "psrr_1khz_db = $&psrr_1khz_db"
   echo "psrr_10khz_db = $&psrr_10khz_db"
 else
-  echo "note: generator current $&op1.i0_na nA or vref $&op1.vref_v V out of range: no figures"
+  echo "note: not the live state (injectors' VSG $&op1.injector_vsg_v V, I0 $&op1.i0_na nA) or vref $&op1.vref_v V: no figures"
 end
 .endc
 .end

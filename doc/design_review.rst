@@ -53,8 +53,11 @@ Second-round cases are numbered S1.., the revision's V1..V5, after the first rou
    * - R4
      - gmin, not the circuit, decides the state of DC and AC benches.
      - serious
-     - .nodeset selects the live state (spice/nodeset.inc); every DC and AC bench prints
-       i0_na and prints no figure when it is below half of nominal, which fails the row.
+     - Every DC and AC bench starts the circuit up in transient at its own corner, supply,
+       temperature and sample, and seeds every node of the loop from that start-up's end
+       (benches/live_start.ctl); tc and line seed each point from the one before. Each
+       prints i0_na and injector_vsg_v, and no figure unless the injectors are off and I0 is
+       within 5..20 nA, which fails the row.
      - the benches themselves; doc/runs/R4_gmin.txt (gmin 1e-12 and 1e-15, outside CI)
      - I0 within 0.28..0.32 % between the two gmin values in op, tc, line, psrr and pm
        (tt); a missing figure fails its row (seen with a dead generator)

@@ -45,7 +45,7 @@ def prepare(work, name):
         target = (DECKS / m.group(2)).resolve()
         return f"{m.group(1)}{target}" if target.is_file() else m.group(0)
 
-    text = re.sub(r"^(\.include\s+)(\S+)", absolute, text, flags=re.M)
+    text = re.sub(r"^(\s*\.include\s+)(\S+)", absolute, text, flags=re.M)
     (work / f"{name}.sp").write_text(text)
 
 
@@ -166,9 +166,11 @@ def main():
     mod_t = table(files, "model_temp.txt", 3, WHOLE_TEMPS)
     mod_v = table(files, "model_vbat.txt", 2, VBATS)
 
-    whole = table(finish(work, "whole", whole_job, ["whole_temp.txt"]), "whole_temp.txt", 4, WHOLE_TEMPS)
-    if not (np.all(whole[:, 3] > 5e-9) and np.all((whole[:, 1] > 1.12) & (whole[:, 1] < 1.28))):
-        raise RuntimeError("the whole reference is not running: generator below 5 nA or vref out of 1.12..1.28 V")
+    whole = table(finish(work, "whole", whole_job, ["whole_temp.txt"]), "whole_temp.txt", 5, WHOLE_TEMPS)
+    live = (whole[:, 3] > 5e-9) & (whole[:, 3] < 20e-9) & (whole[:, 4] < 0.5)
+    if not (np.all(live) and np.all((whole[:, 1] > 1.12) & (whole[:, 1] < 1.28))):
+        raise RuntimeError("the whole reference is not in its live state at every point: generator outside "
+                           "5..20 nA, injectors on, or vref out of 1.12..1.28 V")
 
     err = np.abs(mod_t[:, 1] - whole[:, 1])
     print(f"note: fit residuals: law {law['max_rel'] * 100:.3f} %, pnp {pnp_fit['max_v'] * 1e3:.3f} mV, "

@@ -40,9 +40,11 @@ def test_grid_rejects_garbled():
         model_grid.grid_values("")
 
 
-def test_check_needs_a_running_generator():
-    rows = [f"{t} 1.25 -1.6e-7 1e-8" for _ in model_grid.CHECK_VBATS for t in model_grid.CHECK_TEMPS]
+def test_check_needs_the_live_state():
+    rows = [f"{t} 1.25 -1.6e-7 1e-8 1e-6" for _ in model_grid.CHECK_VBATS for t in model_grid.CHECK_TEMPS]
     assert model_grid.check_values("\n".join(rows)).shape == (3, 3)
-    rows[4] = "35 1.25 -1.6e-7 1e-12"
-    with pytest.raises(RuntimeError):
-        model_grid.check_values("\n".join(rows))
+    for bad in ("35 1.25 -1.6e-7 1e-12 1e-6", "35 1.25 -1.6e-7 9e-8 1e-6", "35 1.25 -1.6e-7 1e-8 2.9"):
+        wrong = list(rows)
+        wrong[4] = bad
+        with pytest.raises(RuntimeError):
+            model_grid.check_values("\n".join(wrong))

@@ -36,12 +36,14 @@ def grid_values(text):
 
 
 def check_values(text):
-    """VREF of the transistors (supplies, temperatures) from grid_check.txt; the generator must run."""
-    a = read_table(text, 4, len(CHECK_VBATS) * len(CHECK_TEMPS))
+    """VREF of the transistors (supplies, temperatures) from grid_check.txt; every point must be live."""
+    a = read_table(text, 5, len(CHECK_VBATS) * len(CHECK_TEMPS))
     if not np.allclose(a[:, 0], np.tile(CHECK_TEMPS, len(CHECK_VBATS)), atol=1e-6):
         raise RuntimeError("grid_check.txt: temperature points differ from those expected")
-    if np.any(a[:, 3] < 5e-9):
-        raise RuntimeError("grid_check.txt: the generator is below 5 nA at some point")
+    if np.any(a[:, 3] < 5e-9) or np.any(a[:, 3] > 20e-9):
+        raise RuntimeError("grid_check.txt: the generator is outside 5..20 nA at some point")
+    if np.any(a[:, 4] > 0.5):
+        raise RuntimeError("grid_check.txt: the injectors conduct at some point")
     return a[:, 1].reshape(len(CHECK_VBATS), len(CHECK_TEMPS))
 
 

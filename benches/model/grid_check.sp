@@ -1,10 +1,10 @@
 * model record: the whole reference at a few points of the grid
 .include header.spice
 .include cells.spice
-.include ../nodeset.inc
-.nodeset v(vref)=1.24
+.include ../live.inc
 
-vsup vs 0 {vdd}
+.param vgrid={vdd}
+vsup vs 0 dc {vgrid} pwl(0 0 10u {vdd})
 rsrc vs vbat 10
 xcore vbat 0 vptat ibm qr_core
 vmib ibm ib 0
@@ -15,11 +15,18 @@ xbuf vbat 0 vptat vref vref ib qr_buf
 set num_threads=1
 set wr_singlescale
 set appendwrite
-save v(vref) i(vsup) i(vmib)
+save i(vsup) i(vmib)
+.include ../live_start.ctl
+set sweep_temp
+set sweep_from = 0
+set sweep_step = 35
+set sweep_count = 3
+* the supply as a parameter, since every reset drops an alter
 foreach vb 2.5 3.0 3.6
-  alter vsup dc=$vb
-  dc temp 0 70 35
-  wrdata grid_check.txt v(vref) i(vsup) i(vmib)
+  alterparam vgrid=$vb
+  reset
+  .include ../live_sweep.ctl
+  wrdata grid_check.txt vref_points isup_points i0_points vsg_points
 end
 .endc
 .end
