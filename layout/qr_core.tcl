@@ -194,6 +194,16 @@ proc block {cell regions dnw_bulk} {
         }
     }
     if {$dnw_bulk ne ""} {set count($dnw_bulk) 99}
+    # a net of two uses is a link only where they are neighbours in one row
+    array set link {}
+    foreach region $regions {
+        foreach row [lindex $region 2] {
+            for {set j 0} {$j < [llength $row] - 1} {incr j} {
+                set net [lindex $row $j 6]
+                if {$net eq [lindex $row $j+1 4]} {set link($net) 1}
+            }
+        }
+    }
 
     # x of every row from the widest one, bus columns after it
     set xmax 0.0
@@ -204,7 +214,7 @@ proc block {cell regions dnw_bulk} {
     }
     set globals {}
     foreach net [lsort [array names count]] {
-        if {$count($net) != 2 || $net in {vbat vss}} {lappend globals $net}
+        if {$count($net) != 2 || ![info exists link($net)] || $net in {vbat vss}} {lappend globals $net}
     }
     set x_ring2 [expr {$xmax + 2.5}]
     set i 0
@@ -353,12 +363,12 @@ proc block {cell regions dnw_bulk} {
     return [list well [list -5.0 [expr {$bottom - 1.0}] $x_right [expr {$top + 1.0}]] pins $pins]
 }
 
-proc chain {type w l prefix from gate to n} {
+proc chain {type w l prefix from gate to n {sep _}} {
     set out {}
     set a $from
     for {set j 1} {$j <= $n} {incr j} {
         set b [expr {$j == $n ? $to : "${prefix}_n$j"}]
-        lappend out [list $type $w $l ${prefix}_$j $a $gate $b]
+        lappend out [list $type $w $l ${prefix}${sep}$j $a $gate $b]
         set a $b
     }
     return $out
@@ -374,19 +384,22 @@ proc qr_igen {} {
     set p1 [concat [unit_branch a1 ng] [unit_branch a2 ng]]
     set p2 [concat [unit_branch a3 ng] [unit_branch b pg]]
     set p3 [concat [unit_branch c ns] [chain pfet 0.5 20 mt vbat pc ct 3] [list {pfet 8 4 mkt ct pc pc}]]
-    set p4 [concat [chain pfet 0.5 20 msn vbat pg cs 6] [list {pfet 8 4 mks cs pc st}] \
-                [list {pfet 2 1 mup vbat st u} {pfet 0.5 4 mupb vbat u ub} {pfet 0.5 8 minj0 vbat ub ng} \
-                     {pfet 20 20 mck vbat u vbat}]]
-    set p5 [chain pfet 0.5 20 minj vbat ub ns 12]
     set n1 {{nfet 20 20 ma1 da ng e1} {nfet 20 20 mb db ng x} {nfet 20 20 ma2 da ng e1} \
                 {nfet 20 20 ms pc ng e1} {nfet 20 20 ma3 da ng e1}}
-    set n2 [list {nfet 0.5 8 md1 st st sd1} {nfet 0.5 8 md2 sd1 sd1 sd2} {nfet 0.5 8 md3 sd2 sd2 sd3} \
-                {nfet 0.5 8 md4 sd3 sd3 sd4} {nfet 0.5 8 md5 sd4 sd4 vss} {nfet 20 20 mstc vss st vss} \
-                {*}[chain nfet 0.5 20 mun u st vss 3] {nfet 0.5 4 munb ub u vss}]
     set c1 {{nfet 10 2 mac1 da ns ng} {nfet 10 2 mac2 da ns ng} {nfet 10 2 mbc db ns pg} {nfet 10 2 mac3 da ns ng}}
     set s1 [chain nfet 4 20 m1g1 x ns en 9]
     set s2 [concat [list {nfet 4 20 m2g x ns ns}] [chain nfet 4 20 m1g2 x ns en 9]]
-    set regions [list [list n vbat [list $p1 $p2 $p3 $p4 $p5]] \
+
+    # start-up
+    set p4 [concat [chain pfet 0.5 20 msn vbat pg st 8 ""] \
+                [list {pfet 0.5 4 mup vbat st u} {pfet 0.5 4 mupb vbat u ub}]]
+    set p5 [chain pfet 0.5 20 minj vbat ub ns 12 ""]
+    set p6 [concat [chain pfet 0.5 20 minjg vbat ub ng 6 ""] [list {pfet 10 10 mck vbat u vbat}]]
+    set n2 [list {nfet 0.5 8 md1 st st sd1} {nfet 0.5 8 md2 sd1 sd1 sd2} {nfet 0.5 8 md3 sd2 sd2 sd3} \
+                {nfet 0.5 8 md4 sd3 sd3 sd4} {nfet 0.5 8 md5 sd4 sd4 vss} {nfet 10 10 mstc vss st vss} \
+                {nfet 0.5 4 mun u st ud} {nfet 0.5 4 mud ud ud vss} {nfet 0.5 4 munb ub u vss}]
+
+    set regions [list [list n vbat [list $p1 $p2 $p3 $p4 $p5 $p6]] \
                      [list p vss [list $n1 $n2]] \
                      [list dp db [list $c1]] \
                      [list dp en [list $s1 $s2]]]

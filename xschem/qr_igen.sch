@@ -204,9 +204,9 @@ T {MA1..MA3, MB: W20 L20 units, MA at three times the current of MB,
 so x copies VEB(Q1); 400 um2 a unit, pair offset about 0.4 mV} 40 -400 0 0 0.15 0.15 {}
 T {MAC1..MAC3, MBC: W10 L2 cascodes in one p-well on db,
 so that MA and MB see one drain voltage at every supply} 40 -600 0 0 0.15 0.15 {}
-T {M2G: W4 L20, the M1G unit; i_f about 0.5, where I0 rises 1.3 times over 0..70 C} 840 -580 0 0 0.15 0.15 {}
-T {T: VSD of every main device = VSG(T) - VSG(MKT), about 0.2 V at 2.5 V} 1040 -900 0 0 0.15 0.15 {}
-T {MS: pc sink, one MA unit at e1, so Q1 carries 4 I0} 1040 -580 0 0 0.15 0.15 {}
+T {M2G: W4 L20, the M1G unit; i_f about 0.5, where I0 rises 1.3 times over 0..70 C} 760 -490 0 0 0.15 0.15 {}
+T {T: VSD of every main device = VSG(T) - VSG(MKT), about 0.2 V at 2.5 V} 1110 -960 0 0 0.15 0.15 {}
+T {MS: pc sink, one MA unit at e1, so Q1 carries 4 I0} 1110 -600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -440 0 0 {name=M1G1_1 W=4 L=20 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -360 0 0 {name=M1G1_2 W=4 L=20 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -280 0 0 {name=M1G1_3 W=4 L=20 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -283,170 +283,207 @@ C {devices/lab_pin.sym} 1570 120 0 1 {name=l100 lab=en}
 C {devices/lab_pin.sym} 1570 200 0 1 {name=l101 lab=en}
 T {M1G: two paths of nine W4 L20 in series, triode, x to en (alpha 10):
 it carries 2 I0 and holds delta VEB across it; bulks of M1G and M2G on en (own p-well)} 1350 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1040 0 0 {name=MSN1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -960 0 0 {name=MSN2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -880 0 0 {name=MSN3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -800 0 0 {name=MSN4 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -720 0 0 {name=MSN5 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -640 0 0 {name=MSN6 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -540 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 1220 -1010 1220 -990 {}
-N 1220 -930 1220 -910 {}
-N 1220 -850 1220 -830 {}
-N 1220 -770 1220 -750 {}
-N 1220 -690 1220 -670 {}
-N 1220 -610 1220 -570 {}
-N 1180 -1040 1180 -960 {}
-N 1180 -960 1180 -880 {}
-N 1180 -880 1180 -800 {}
-N 1180 -800 1180 -720 {}
-N 1180 -720 1180 -640 {}
-C {devices/lab_pin.sym} 1220 -1070 0 0 {name=l102 lab=vbat}
-C {devices/lab_pin.sym} 1180 -1040 0 0 {name=l103 lab=pg}
-C {devices/lab_pin.sym} 1220 -1040 0 1 {name=l104 lab=vbat}
-C {devices/lab_pin.sym} 1220 -960 0 1 {name=l105 lab=vbat}
-C {devices/lab_pin.sym} 1220 -880 0 1 {name=l106 lab=vbat}
-C {devices/lab_pin.sym} 1220 -800 0 1 {name=l107 lab=vbat}
-C {devices/lab_pin.sym} 1220 -720 0 1 {name=l108 lab=vbat}
-C {devices/lab_pin.sym} 1220 -640 0 1 {name=l109 lab=vbat}
-C {devices/lab_pin.sym} 1220 -540 0 1 {name=l110 lab=vbat}
-C {devices/lab_pin.sym} 1180 -540 0 0 {name=l111 lab=pc}
-C {devices/lab_pin.sym} 1220 -510 0 0 {name=l112 lab=st}
-T {start-up sense: six W0.5 L20 on pg, about I0/3 into st once the loop runs} 1240 -1100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -440 0 0 {name=MD1 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -360 0 0 {name=MD2 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -280 0 0 {name=MD3 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -200 0 0 {name=MD4 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -120 0 0 {name=MD5 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 1720 -480 1720 -470 {}
-N 1680 -440 1680 -480 {}
-N 1680 -480 1720 -480 {}
-N 1720 -410 1720 -400 {}
-N 1720 -400 1720 -390 {}
-N 1680 -360 1680 -400 {}
-N 1680 -400 1720 -400 {}
-N 1720 -330 1720 -320 {}
-N 1720 -320 1720 -310 {}
-N 1680 -280 1680 -320 {}
-N 1680 -320 1720 -320 {}
-N 1720 -250 1720 -240 {}
-N 1720 -240 1720 -230 {}
-N 1680 -200 1680 -240 {}
-N 1680 -240 1720 -240 {}
-N 1720 -170 1720 -160 {}
-N 1720 -160 1720 -150 {}
-N 1680 -120 1680 -160 {}
-N 1680 -160 1720 -160 {}
-C {devices/lab_pin.sym} 1720 -480 0 1 {name=l113 lab=st}
-C {devices/lab_pin.sym} 1720 -90 0 0 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 1720 -440 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1720 -360 0 1 {name=l116 lab=vss}
-C {devices/lab_pin.sym} 1720 -280 0 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 1720 -120 0 1 {name=l119 lab=vss}
-T {st clamp: five W0.5 L8 diodes, st near 0 while the loop is dead} 1640 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1850 -440 0 0 {name=MSTC W=20 L=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1830 -440 0 0 {name=l120 lab=st}
-C {devices/lab_pin.sym} 1870 -470 0 1 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 1870 -440 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1870 -410 0 1 {name=l123 lab=vss}
-T {MSTC: 400 um2 MOS cap on st; it holds st against the coupling from vbat, so a supply
-step after a brown-out finds st low and the injectors on} 1780 -380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1950 -560 0 0 {name=MUP W=2 L=1 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -440 0 0 {name=MUN1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -360 0 0 {name=MUN2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1950 -280 0 0 {name=MUN3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 1970 -530 1970 -500 {}
-N 1970 -500 1970 -470 {}
-N 1970 -410 1970 -390 {}
-N 1970 -330 1970 -310 {}
-N 1930 -560 1930 -500 {}
-N 1930 -500 1930 -440 {}
-N 1930 -440 1930 -360 {}
-N 1930 -360 1930 -280 {}
-C {devices/lab_pin.sym} 1970 -500 0 1 {name=l124 lab=u}
-C {devices/lab_pin.sym} 1930 -500 0 0 {name=l125 lab=st}
-C {devices/lab_pin.sym} 1970 -590 0 0 {name=l126 lab=vbat}
-C {devices/lab_pin.sym} 1970 -560 0 1 {name=l127 lab=vbat}
-C {devices/lab_pin.sym} 1970 -250 0 0 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 1970 -440 0 1 {name=l129 lab=vss}
-C {devices/lab_pin.sym} 1970 -360 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 1970 -280 0 1 {name=l131 lab=vss}
-T {strong W2 L1 pull-up over three W0.5 L20 in series: u stays high, and the kick on u wins,
-until st has risen well above the NMOS threshold} 1900 -650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2150 -560 0 0 {name=MUPB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2150 -440 0 0 {name=MUNB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 2170 -530 2170 -500 {}
-N 2170 -500 2170 -470 {}
-N 2130 -560 2130 -500 {}
-N 2130 -500 2130 -440 {}
-C {devices/lab_pin.sym} 2170 -500 0 1 {name=l132 lab=ub}
-C {devices/lab_pin.sym} 2130 -500 0 0 {name=l133 lab=u}
-C {devices/lab_pin.sym} 2170 -590 0 0 {name=l134 lab=vbat}
-C {devices/lab_pin.sym} 2170 -560 0 1 {name=l135 lab=vbat}
-C {devices/lab_pin.sym} 2170 -410 0 0 {name=l136 lab=vss}
-C {devices/lab_pin.sym} 2170 -440 0 1 {name=l137 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2350 -560 0 0 {name=MINJ0 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2330 -560 0 0 {name=l138 lab=ub}
-C {devices/lab_pin.sym} 2370 -590 0 0 {name=l139 lab=vbat}
-C {devices/lab_pin.sym} 2370 -560 0 1 {name=l140 lab=vbat}
-C {devices/lab_pin.sym} 2370 -530 0 1 {name=l141 lab=ng}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2350 -400 0 0 {name=MCK W=20 L=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2330 -400 0 0 {name=l142 lab=u}
-C {devices/lab_pin.sym} 2370 -430 0 1 {name=l143 lab=vbat}
-C {devices/lab_pin.sym} 2370 -400 0 1 {name=l144 lab=vbat}
-C {devices/lab_pin.sym} 2370 -370 0 1 {name=l145 lab=vbat}
-T {MCK: kick, 400 um2 from u to vbat, holds u up through a fast ramp or a supply step} 2300 -340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -560 0 0 {name=MINJ1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -480 0 0 {name=MINJ2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -400 0 0 {name=MINJ3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -320 0 0 {name=MINJ4 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -240 0 0 {name=MINJ5 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -160 0 0 {name=MINJ6 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 -80 0 0 {name=MINJ7 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 0 0 0 {name=MINJ8 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 80 0 0 {name=MINJ9 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 160 0 0 {name=MINJ10 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 240 0 0 {name=MINJ11 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 320 0 0 {name=MINJ12 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 2570 -530 2570 -510 {}
-N 2570 -450 2570 -430 {}
-N 2570 -370 2570 -350 {}
-N 2570 -290 2570 -270 {}
-N 2570 -210 2570 -190 {}
-N 2570 -130 2570 -110 {}
-N 2570 -50 2570 -30 {}
-N 2570 30 2570 50 {}
-N 2570 110 2570 130 {}
-N 2570 190 2570 210 {}
-N 2570 270 2570 290 {}
-N 2530 -560 2530 -480 {}
-N 2530 -480 2530 -400 {}
-N 2530 -400 2530 -320 {}
-N 2530 -320 2530 -240 {}
-N 2530 -240 2530 -160 {}
-N 2530 -160 2530 -80 {}
-N 2530 -80 2530 0 {}
-N 2530 0 2530 80 {}
-N 2530 80 2530 160 {}
-N 2530 160 2530 240 {}
-N 2530 240 2530 320 {}
-C {devices/lab_pin.sym} 2530 -560 0 0 {name=l146 lab=ub}
-C {devices/lab_pin.sym} 2570 -590 0 0 {name=l147 lab=vbat}
-C {devices/lab_pin.sym} 2570 350 0 1 {name=l148 lab=ns}
-C {devices/lab_pin.sym} 2570 -560 0 1 {name=l149 lab=vbat}
-C {devices/lab_pin.sym} 2570 -480 0 1 {name=l150 lab=vbat}
-C {devices/lab_pin.sym} 2570 -400 0 1 {name=l151 lab=vbat}
-C {devices/lab_pin.sym} 2570 -320 0 1 {name=l152 lab=vbat}
-C {devices/lab_pin.sym} 2570 -240 0 1 {name=l153 lab=vbat}
-C {devices/lab_pin.sym} 2570 -160 0 1 {name=l154 lab=vbat}
-C {devices/lab_pin.sym} 2570 -80 0 1 {name=l155 lab=vbat}
-C {devices/lab_pin.sym} 2570 0 0 1 {name=l156 lab=vbat}
-C {devices/lab_pin.sym} 2570 80 0 1 {name=l157 lab=vbat}
-C {devices/lab_pin.sym} 2570 160 0 1 {name=l158 lab=vbat}
-C {devices/lab_pin.sym} 2570 240 0 1 {name=l159 lab=vbat}
-C {devices/lab_pin.sym} 2570 320 0 1 {name=l160 lab=vbat}
-T {injectors, off once the loop runs (ub at vbat): MINJ0 W0.5 L8 into ng turns on MA, MB and MS,
-so pg and pc both come down; MINJ1..12 (L240) give ns only a little, so that x stays low and MB conducts} 2300 -700 0 0 0.15 0.15 {}
-T {MUPB, MUNB: second inverter, W0.5 L4, drives only the injector gates} 2100 -650 0 0 0.15 0.15 {}
-T {MKS, MKT: the W8 L4 cascode unit, so the sense copy and T see the branches' cascode voltage} 1240 -500 0 0 0.15 0.15 {}
+T {MKT: the W8 L4 cascode unit, so T sees the branches' cascode voltage} 1110 -740 0 0 0.15 0.15 {}
+T {start-up: an I0/8 copy of the generator's current releases two bounded injectors} 1960 -1300 0 0 0.3 0.3 {}
+T {MSN1..MSN8: eight W0.5 L20 on pg, an eighth of a branch unit's W/L, so about I0/8 into st once the loop runs.
+No cascode: with one on pc the operating point found a state with pc high, the copy off and the injectors on} 1960 -1200 0 0 0.15 0.15 {}
+T {MD1..MD5: five W0.5 L8 diodes hold st at vss while the loop is dead.
+At I0/8 they would need more than vbat, so the copy lifts st to vbat, well past the trip} 2100 40 0 0 0.15 0.15 {}
+T {MSTC: W10 L10 MOS capacitor, about 0.3 pF, the release's filter.
+W3 L3 let a supply's return charge st past the trip within its edge,
+W14 L14 released too late on the 10 us ramp} 2290 -230 0 0 0.15 0.15 {}
+T {MUP over MUN and MUD, W0.5 L4: u falls once st passes two NMOS thresholds (about 1.5 V).
+The pull-down is weak, so the kick on u wins while st is lower} 2440 -180 0 0 0.15 0.15 {}
+T {MCK: W10 L10 MOS capacitor, about 0.3 pF from u to vbat, holds u up through a fast ramp} 2600 -780 0 0 0.15 0.15 {}
+T {MUPB, MUNB: second inverter, W0.5 L4, drives only the injector gates} 2760 -320 0 0 0.15 0.15 {}
+T {MINJG1..MINJG6: six W0.5 L20 in series, 0.13..0.36 uA into ng over the corners,
+enough to turn on MA, MB and MS, under a tenth of what one W0.5 L8 gave (1.6..5.2 uA)} 2980 -40 0 0 0.15 0.15 {}
+T {MINJ1..MINJ12: twelve W0.5 L20 in series (L240) give ns only a little,
+so x stays low and MB conducts} 3380 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -1040 0 0 {name=MSN1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -960 0 0 {name=MSN2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -880 0 0 {name=MSN3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -800 0 0 {name=MSN4 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -720 0 0 {name=MSN5 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -640 0 0 {name=MSN6 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -560 0 0 {name=MSN7 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -480 0 0 {name=MSN8 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -1070 0 0 {name=l200 lab=vbat}
+C {devices/lab_pin.sym} 1980 -1040 0 0 {name=l201 lab=pg}
+C {devices/lab_pin.sym} 2020 -1040 0 1 {name=l202 lab=vbat}
+C {devices/lab_pin.sym} 2020 -960 0 1 {name=l203 lab=vbat}
+C {devices/lab_pin.sym} 2020 -880 0 1 {name=l204 lab=vbat}
+C {devices/lab_pin.sym} 2020 -800 0 1 {name=l205 lab=vbat}
+C {devices/lab_pin.sym} 2020 -720 0 1 {name=l206 lab=vbat}
+C {devices/lab_pin.sym} 2020 -640 0 1 {name=l207 lab=vbat}
+C {devices/lab_pin.sym} 2020 -560 0 1 {name=l208 lab=vbat}
+C {devices/lab_pin.sym} 2020 -480 0 1 {name=l209 lab=vbat}
+N 2020 -1010 2020 -990 {}
+N 1980 -1040 1980 -960 {}
+N 2020 -930 2020 -910 {}
+N 1980 -960 1980 -880 {}
+N 2020 -850 2020 -830 {}
+N 1980 -880 1980 -800 {}
+N 2020 -770 2020 -750 {}
+N 1980 -800 1980 -720 {}
+N 2020 -690 2020 -670 {}
+N 1980 -720 1980 -640 {}
+N 2020 -610 2020 -590 {}
+N 1980 -640 1980 -560 {}
+N 2020 -530 2020 -510 {}
+N 1980 -560 1980 -480 {}
+N 2020 -450 2020 -420 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 -360 0 0 {name=MD1 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -360 0 1 {name=l210 lab=vss}
+N 2180 -420 2180 -400 {}
+N 2180 -400 2180 -390 {}
+N 2140 -360 2140 -400 {}
+N 2140 -400 2180 -400 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 -280 0 0 {name=MD2 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -280 0 1 {name=l211 lab=vss}
+N 2180 -330 2180 -320 {}
+N 2180 -320 2180 -310 {}
+N 2140 -280 2140 -320 {}
+N 2140 -320 2180 -320 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 -200 0 0 {name=MD3 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -200 0 1 {name=l212 lab=vss}
+N 2180 -250 2180 -240 {}
+N 2180 -240 2180 -230 {}
+N 2140 -200 2140 -240 {}
+N 2140 -240 2180 -240 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 -120 0 0 {name=MD4 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -120 0 1 {name=l213 lab=vss}
+N 2180 -170 2180 -160 {}
+N 2180 -160 2180 -150 {}
+N 2140 -120 2140 -160 {}
+N 2140 -160 2180 -160 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 -40 0 0 {name=MD5 W=0.5 L=8 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -40 0 1 {name=l214 lab=vss}
+N 2180 -90 2180 -80 {}
+N 2180 -80 2180 -70 {}
+N 2140 -40 2140 -80 {}
+N 2140 -80 2180 -80 {}
+C {devices/lab_pin.sym} 2180 -10 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2330 -300 0 0 {name=MSTC W=10 L=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 2310 -420 2310 -300 {}
+N 2350 -330 2350 -300 {}
+N 2350 -300 2350 -270 {}
+C {devices/lab_pin.sym} 2350 -270 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2480 -540 0 0 {name=MUP W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 -400 0 0 {name=MUN W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 -300 0 0 {name=MUD W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -570 0 0 {name=l217 lab=vbat}
+C {devices/lab_pin.sym} 2500 -540 0 1 {name=l218 lab=vbat}
+C {devices/lab_pin.sym} 2500 -400 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 2500 -300 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 2500 -270 0 0 {name=l221 lab=vss}
+N 2460 -540 2460 -420 {}
+N 2460 -420 2460 -400 {}
+N 2500 -510 2500 -470 {}
+N 2500 -470 2500 -430 {}
+N 2500 -370 2500 -350 {}
+N 2500 -350 2500 -330 {}
+N 2460 -300 2460 -350 {}
+N 2460 -350 2500 -350 {}
+C {devices/lab_pin.sym} 2460 -350 0 0 {name=l222 lab=ud}
+N 2020 -420 2180 -420 {}
+N 2180 -420 2310 -420 {}
+N 2310 -420 2460 -420 {}
+C {devices/lab_pin.sym} 2020 -420 0 0 {name=l223 lab=st}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2640 -620 0 0 {name=MCK W=10 L=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 2660 -650 2660 -620 {}
+N 2660 -620 2660 -590 {}
+C {devices/lab_pin.sym} 2660 -650 0 0 {name=l224 lab=vbat}
+N 2620 -620 2620 -470 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -540 0 0 {name=MUPB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -400 0 0 {name=MUNB W=0.5 L=4 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -570 0 0 {name=l225 lab=vbat}
+C {devices/lab_pin.sym} 2820 -540 0 1 {name=l226 lab=vbat}
+C {devices/lab_pin.sym} 2820 -400 0 1 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 2820 -370 0 0 {name=l228 lab=vss}
+N 2780 -540 2780 -470 {}
+N 2780 -470 2780 -400 {}
+N 2820 -510 2820 -470 {}
+N 2820 -470 2820 -430 {}
+N 2500 -470 2620 -470 {}
+N 2620 -470 2780 -470 {}
+C {devices/lab_pin.sym} 2620 -470 0 1 {name=l229 lab=u}
+N 2820 -470 2900 -470 {}
+N 2900 -470 2900 -700 {}
+N 2900 -700 3000 -700 {}
+N 3000 -700 3320 -700 {}
+C {devices/lab_pin.sym} 2900 -700 0 0 {name=l230 lab=ub}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -540 0 0 {name=MINJG1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -540 0 1 {name=l231 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -460 0 0 {name=MINJG2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -460 0 1 {name=l232 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -380 0 0 {name=MINJG3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -380 0 1 {name=l233 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -300 0 0 {name=MINJG4 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -300 0 1 {name=l234 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -220 0 0 {name=MINJG5 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -220 0 1 {name=l235 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -140 0 0 {name=MINJG6 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -140 0 1 {name=l236 lab=vbat}
+C {devices/lab_pin.sym} 3040 -570 0 0 {name=l237 lab=vbat}
+N 3000 -700 3000 -540 {}
+N 3040 -510 3040 -490 {}
+N 3000 -540 3000 -460 {}
+N 3040 -430 3040 -410 {}
+N 3000 -460 3000 -380 {}
+N 3040 -350 3040 -330 {}
+N 3000 -380 3000 -300 {}
+N 3040 -270 3040 -250 {}
+N 3000 -300 3000 -220 {}
+N 3040 -190 3040 -170 {}
+N 3000 -220 3000 -140 {}
+C {devices/lab_pin.sym} 3040 -110 0 1 {name=l238 lab=ng}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -540 0 0 {name=MINJ1 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -540 0 1 {name=l239 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -460 0 0 {name=MINJ2 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -460 0 1 {name=l240 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -380 0 0 {name=MINJ3 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -380 0 1 {name=l241 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -300 0 0 {name=MINJ4 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -300 0 1 {name=l242 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -220 0 0 {name=MINJ5 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -220 0 1 {name=l243 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -140 0 0 {name=MINJ6 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -140 0 1 {name=l244 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 -60 0 0 {name=MINJ7 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -60 0 1 {name=l245 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 20 0 0 {name=MINJ8 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 20 0 1 {name=l246 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 100 0 0 {name=MINJ9 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 100 0 1 {name=l247 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 180 0 0 {name=MINJ10 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 180 0 1 {name=l248 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 260 0 0 {name=MINJ11 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 260 0 1 {name=l249 lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3340 340 0 0 {name=MINJ12 W=0.5 L=20 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 340 0 1 {name=l250 lab=vbat}
+C {devices/lab_pin.sym} 3360 -570 0 0 {name=l251 lab=vbat}
+N 3320 -700 3320 -540 {}
+N 3360 -510 3360 -490 {}
+N 3320 -540 3320 -460 {}
+N 3360 -430 3360 -410 {}
+N 3320 -460 3320 -380 {}
+N 3360 -350 3360 -330 {}
+N 3320 -380 3320 -300 {}
+N 3360 -270 3360 -250 {}
+N 3320 -300 3320 -220 {}
+N 3360 -190 3360 -170 {}
+N 3320 -220 3320 -140 {}
+N 3360 -110 3360 -90 {}
+N 3320 -140 3320 -60 {}
+N 3360 -30 3360 -10 {}
+N 3320 -60 3320 20 {}
+N 3360 50 3360 70 {}
+N 3320 20 3320 100 {}
+N 3360 130 3360 150 {}
+N 3320 100 3320 180 {}
+N 3360 210 3360 230 {}
+N 3320 180 3320 260 {}
+N 3360 290 3360 310 {}
+N 3320 260 3320 340 {}
+C {devices/lab_pin.sym} 3360 370 0 1 {name=l252 lab=ns}
