@@ -1,6 +1,6 @@
-* last value of every seeded node into its nodeset parameter, in the order of live.inc
+* last value of every node of live_nodes into its nodeset parameter live1, live2, ...
 let live_k = 0
-foreach live_node xcore.pg xcore.pc xcore.xigen_ng xcore.xigen_ns xcore.xigen_x xcore.e1 xcore.en xcore.xigen_da xcore.xigen_db xcore.xigen_st xcore.xigen_u xcore.xigen_ub xcore.bot xcore.xscm_x1 xcore.xscm_x2 xcore.xscm_x3 vptat xcore.i1 xcore.i2 xcore.i3 xcore.i4 ib vref xbuf.tail xbuf.d1
+foreach live_node $live_nodes
   let live_k = live_k + 1
   let live_end = v($live_node)
   if length(live_end) > 1

@@ -114,9 +114,13 @@ def main():
 
     # generator and mirror
     files = run(work, "igen", ["igen_temp.txt", "igen_vbat.txt", "igen_low.txt"])
-    gen_t = table(files, "igen_temp.txt", 8, TEMPS)
-    gen_v = table(files, "igen_vbat.txt", 8, VBATS)
-    gen_low = table(files, "igen_low.txt", 8, LOW_VBATS)
+    gen_t = table(files, "igen_temp.txt", 9, TEMPS)
+    gen_v = table(files, "igen_vbat.txt", 9, VBATS)
+    gen_low = table(files, "igen_low.txt", 9, LOW_VBATS)
+    for name, gen in (("temperature", gen_t), ("supply", gen_v)):
+        if not (np.all(gen[:, 8] < 0.5) and np.all((gen[:, 6] > 5e-9) & (gen[:, 6] < 20e-9))):
+            raise RuntimeError(f"the generator is not in its live state at every {name} point: "
+                               "injectors on, or I0 outside 5..20 nA")
     law = fit.fit_law(TEMPS, gen_t[:, 1:7])
     legs = law["i0"]
     law_kv, _ = fit.fit_line(VBATS, gen_v[:, 1:5].sum(axis=1) / gen_v[:, 1:5].sum(axis=1).mean())
