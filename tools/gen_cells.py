@@ -95,7 +95,9 @@ def mirror():
 
 
 # qr_scm: stage k is M2 (P parallel units, saturated) over M1 (N_k series units, triode)
-SCM_UNIT = (2, 8, "W2 L8 unit, L >= 8 um bin like the generator's devices, so the inversion levels track I0")
+SCM_UNIT = (2, 8, "W2 L8 unit for M1 and M2 alike, so alpha is set by unit counts alone;\n"
+            "L8 is the shortest length in the kit's L >= 8 um UTE bin (-1.30), the bin of the generator's\n"
+            "W4 L20 SCM that sets I0, so the stages' I_SQ has the temperature law of the I_SQ that I0 is made of")
 SCM_P = 4
 SCM_N = [3, 4, 6, 10]
 # figures from `python3 -m acm.size --stack 3 4 6 10` (tt, 27 C, 10 nA legs)
@@ -133,6 +135,14 @@ def scm():
 
 # qr_pnp: 7 x 8 array of W3p40L3p40 units
 N_UNITS = 24
+QE_WHY = ("QE, the stack's device, 5 I0 (about 50 nA); every unit is W3p40L3p40, the larger of the kit's two\n"
+          "fixed pnp cells: its IS mismatch on the card is 0.13 times that of W0p68L0p68, and delta VEB of\n"
+          "Q1 against the N units sets I0 and so every stage")
+Q1_WHY = ("Q1, centre of the block, at 4 I0 against 2 I0 over the 24 N units: a density ratio of 48,\n"
+          "delta VEB = phi_t ln 48 = 3.9 phi_t (100 mV at 27 C); twice the N site's current gave the\n"
+          "generator's SCM a larger slope and less I0 mismatch than equal currents")
+N_WHY = ("24 units fill the 5 x 5 block around Q1, so the site is common-centroid with it;\n"
+         "2 I0/24 is about 0.9 nA a unit, where the card's ISE term lifts delta VEB by about 1.6 mV at 27 C")
 
 
 def pnp_role(r, c):
@@ -159,12 +169,13 @@ def pnp():
             x, y = 200 + 300 * c, -100 + 200 * r
             role = pnp_role(r, c)
             if role == "stack":
-                sh.pnp("QE", x, y, {"e": "e", "b": "vss", "c": "vss"}, "the stack's device, 50 nA")
+                sh.pnp("QE", x, y, {"e": "e", "b": "vss", "c": "vss"}, QE_WHY)
             elif role == "q1":
-                sh.pnp("Q1", x, y, {"e": "e1", "b": "vss", "c": "vss"}, "Q1, centre of the block")
+                sh.pnp("Q1", x, y, {"e": "e1", "b": "vss", "c": "vss"}, Q1_WHY)
             elif role == "n":
                 n += 1
-                sh.pnp(f"QN{n}", x, y, {"e": "en", "b": "vss", "c": "vss"}, f"N unit {n} of {N_UNITS}")
+                sh.pnp(f"QN{n}", x, y, {"e": "en", "b": "vss", "c": "vss"},
+                       f"N unit {n} of {N_UNITS}" + (": " + N_WHY if n == 1 else ""))
             else:
                 d += 1
                 sh.pnp(f"QD{d}", x, y, {"e": "vss", "b": "vss", "c": "vss"}, "dummy")
