@@ -157,6 +157,7 @@ def check(r, corner="tt", root=None):
 
 
 def fit_line(f):
+    """One line of text that reports the fit f (source-referenced, gate-referenced or given)."""
     if f["kind"] == "source":
         return (f"source-referenced fit at {f['temp_c']:g} C: I_SQ = {f['isq'] * 1e9:.1f} nA, n_s = "
                 f"{f['n_s']:.4f}; residual in V_S rms {f['rms_v'] * 1e3:.2f} mV, max "

@@ -74,7 +74,8 @@ def fit_law(temp_c, legs):
 
 
 def fit_line(vbat, y):
-    """Slope and value at the middle of a straight line through y(vbat)."""
+    """(slope, intercept) of the least-squares line through y(vbat); the intercept is the
+    line's value at vbat = 0, not at the sweep's middle."""
     v = _finite("supply", vbat)
     y = _finite("values", y, v.shape)
     if v.size < 3 or np.any(np.diff(v) <= 0):

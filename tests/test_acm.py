@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
@@ -77,11 +78,110 @@ def test_ideal_acm_stage_figure():
     # sum VX = -T*dV_EB/dT with the bias ~T^0.5:
     #   4 stages * 6.25 * 25.852 mV = 0.6463 V = 300 K * 2.154 mV/K.
     # The card gives -2.139 mV/K there: F = 300.15*2.139e-3/(4*25.865e-3) = 6.21 (0.7 % off).
-    assert 4 * 6.25 * PHI_300 == pytest.approx(0.6463, abs=1e-4)
     r = size.pnp_target([10e-9] * 4, 10e-9, law=0.5)
     assert r["ptat"] / (4 * phi_t(27.0)) == pytest.approx(6.25, abs=0.06)
     # On the kit it does not apply as it stands: the source slope factor n_s ~ 1.49 makes the
     # F a stage needs 6.25/1.49 = 4.2, and n_s falling with T breaks the PTAT rule.
+
+
+def test_stage_known_answer():
+    # P = 1, N = 5 (S2/S1 = 5), 30 nA into the gate and 60 nA injected at x:
+    #   alpha = 1 + 5*(1 + 60/30) = 16 (with the currents swapped, 1 + 5*1.5 = 8.5)
+    #   S2 = 2/8 = 0.25, I_SQ = 40 nA: i_f2 = 30 nA/(40 nA*0.25) = 3
+    #   F = sqrt(1 + 48) - sqrt(1 + 3) + ln((7 - 1)/(2 - 1)) = 5 + ln 6 = 6.791759
+    #   VX = 1.5 * 25.86493 mV (300.15 K) * 6.791759 = 263.503 mV
+    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 40e-9, "n_s": 1.5}]), 5, 1, 30e-9, 60e-9)
+    assert st["alpha"] == pytest.approx(16.0, rel=1e-12)
+    assert st["i_f2"] == pytest.approx(3.0, rel=1e-12)
+    assert st["F"] == pytest.approx(6.791759, abs=1e-6)
+    assert st["vx"] == pytest.approx(0.263503, abs=1e-6)
+
+
+def test_stack_sizing_known_answer():
+    # Deep weak inversion (I_SQ = 10 mA/sq, so i_f2 = 10 nA/(10 mA*1) = 1e-6), where
+    # F = ln(alpha) + 0.75*(alpha - 1)*i_f2 within 4e-5. Four 10 nA legs, P = 4:
+    #   alpha_k = 1 + 4*N_k*(1 + (4 - k)) = 1 + 16 N_1, 1 + 12 N_2, 1 + 8 N_3, 1 + 4 N_4
+    # Asked for sum VX = 4 * 1.5 * 25.86493 mV * ln 49 = 0.603970 V in equal shares of
+    # 150.99 mV, every stage needs alpha = 49: N = 3, 4, 6 and 12 units.
+    # A swapped leg and through current (stage 1: alpha = 1 + 4 N (1 + 1/3)) would ask N = 9.
+    model = size.Model([{"temp_c": 27.0, "isq": 1e-2, "n_s": 1.5}])
+    r = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, want=0.603970)
+    assert [s["n_series"] for s in r["stages"]] == [3, 4, 6, 12]
+    assert [s["n_real"] for s in r["stages"]] == pytest.approx([3, 4, 6, 12], rel=2e-4)
+    for s in r["stages"]:
+        assert s["alpha"] == pytest.approx(49.0, rel=1e-12)
+        assert s["vx"] == pytest.approx(0.150992, abs=2e-6)
+    assert r["sum_vx"] == pytest.approx(0.603970, abs=1e-5)
+    # the stack of qr_scm evaluated as it stands: stage 4 has 10 units, alpha = 1 + 4*10 = 41,
+    # VX = 1.5 * 25.86493 mV * ln 41 = 144.077 mV
+    r = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, stack=[3, 4, 6, 10])
+    assert r["stages"][3]["alpha"] == pytest.approx(41.0, rel=1e-12)
+    assert r["stages"][3]["vx"] == pytest.approx(0.144077, abs=2e-6)
+
+
+# model of I_SQ and n_s between fits
+
+@pytest.mark.parametrize("order", [1, -1], ids=["cold_first", "hot_first"])
+def test_model_between_two_fits(order):
+    # two fits are joined by a straight line in ln I_SQ and in n_s:
+    #   35 C, half-way: I_SQ = sqrt(400 nA * 640 nA) = 505.96 nA, n_s = (1.50 + 1.45)/2 = 1.475
+    #   (a straight line in I_SQ itself would give 520 nA)
+    fits = [{"temp_c": 0.0, "isq": 400e-9, "n_s": 1.50}, {"temp_c": 70.0, "isq": 640e-9, "n_s": 1.45}]
+    model = size.Model(fits[::order])
+    assert model.at(0.0) == pytest.approx((400e-9, 1.50), rel=1e-9)
+    assert model.at(70.0) == pytest.approx((640e-9, 1.45), rel=1e-9)
+    assert model.at(35.0) == pytest.approx((505.96e-9, 1.475), rel=1e-5)
+    assert model.at(17.5)[1] == pytest.approx(1.4875, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_model_through_three_fits(order):
+    # three fits give a parabola through each: n_s 1.504 / 1.488 / 1.451 at 0 / 27 / 70 C
+    fits = [{"temp_c": 0.0, "isq": 400e-9, "n_s": 1.504}, {"temp_c": 27.0, "isq": 480e-9, "n_s": 1.488},
+            {"temp_c": 70.0, "isq": 640e-9, "n_s": 1.451}]
+    model = size.Model([fits[k] for k in order])
+    for f in fits:
+        assert model.at(f["temp_c"]) == pytest.approx((f["isq"], f["n_s"]), rel=1e-9)
+
+
+# source-referenced fit
+
+def source_sweep(isq_true, n_s, s=spice.UNIT_S, temp_c=27.0):
+    """A sweep made from the fit's own equation: V_S from 0 to 0.6 V at each V_G of the grid,
+    V_P = (V_G - 0.75 V)/1.3, I_D = I_SQ*S*i_f with uicm(i_f) = (V_P - V_S)/(n_s*phi_t)."""
+    vs, idd, vg = [], [], []
+    for gate in np.arange(0.80, 1.0 + 1e-9, 0.025):
+        for source in np.arange(0.0, 0.6 + 1e-9, 0.005):
+            vs.append(source)
+            idd.append(isq_true * s * level(((gate - 0.75) / 1.3 - source) / (n_s * phi_t(temp_c))))
+            vg.append(gate)
+    return np.array(vs), np.array(idd), np.array(vg)
+
+
+@pytest.mark.parametrize("isq_true, n_s, s", [(480e-9, 1.49, 0.25), (960e-9, 1.49, 0.25),
+                                             (480e-9, 1.2, 0.25), (480e-9, 1.49, 0.5)])
+def test_source_fit_recovers_its_parameters(isq_true, n_s, s):
+    vs, idd, vg = source_sweep(isq_true, n_s, s)
+    fit = isq.fit_source(vs, idd, vg, 27.0, s=s)
+    assert fit["isq"] == pytest.approx(isq_true, rel=1e-5)
+    assert fit["n_s"] == pytest.approx(n_s, rel=1e-6)
+    assert fit["vp"] == pytest.approx((fit["vg"] - 0.75) / 1.3, abs=1e-6)
+    assert fit["rms_v"] < 1e-6 and fit["points"] > 300
+
+
+def test_source_fit_refuses_short_or_garbled_sweeps():
+    vs, idd, vg = source_sweep(480e-9, 1.49)
+    two = vg < 0.84                                     # two gate voltages
+    with pytest.raises(ValueError, match="three gate voltages"):
+        isq.fit_source(vs[two], idd[two], vg[two], 27.0)
+    with pytest.raises(ValueError, match="three gate voltages"):
+        isq.fit_source(vs, idd * 1e9, vg, 27.0)         # currents in nA: nothing in the window
+    garbled = idd.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        isq.fit_source(vs, garbled, vg, 27.0)
+    with pytest.raises(ValueError, match="one length"):
+        isq.fit_source(vs[:-1], idd, vg, 27.0)
 
 
 # one SCM stage in ngspice

@@ -124,6 +124,31 @@ def test_turn_on_and_line():
     assert slope == pytest.approx(-0.2)
 
 
+def test_turn_on_between_samples():
+    # half of 40 nA is crossed between 2.2 V (30 nA) and 2.1 V (10 nA):
+    # 2.2 V + (20 - 30)/(10 - 30) * (2.1 - 2.2) V = 2.15 V
+    v = [2.5, 2.4, 2.3, 2.2, 2.1, 2.0]
+    assert fit.turn_on(v, [40e-9, 40e-9, 40e-9, 30e-9, 10e-9, 0.0]) == pytest.approx(2.15, abs=1e-12)
+    # half is taken from the first point, not the largest: 20 nA at the start, 10 nA crossed
+    # between 2.3 V (15 nA) and 2.2 V (5 nA) at 2.25 V (half the 30 nA peak would give 2.3 V)
+    assert fit.turn_on(v, [20e-9, 30e-9, 15e-9, 5e-9, 0.0, 0.0]) == pytest.approx(2.25, abs=1e-12)
+
+
+def test_line_slope_and_intercept():
+    # y = 1.25 + 2e-3 * VBAT over 2.5..3.6 V: the intercept is the value at 0 V (1.25), not at
+    # the middle of the sweep (1.2561)
+    v = np.arange(2.5, 3.6 + 1e-9, 0.1)
+    slope, intercept = fit.fit_line(v, 1.25 + 2e-3 * v)
+    assert slope == pytest.approx(2e-3, rel=1e-9)
+    assert intercept == pytest.approx(1.25, abs=1e-12)
+    with pytest.raises(ValueError):
+        fit.fit_line(v[::-1], 1.25 + 2e-3 * v[::-1])
+    with pytest.raises(ValueError):
+        fit.fit_line(v[:2], [1.25, 1.26])
+    with pytest.raises(ValueError):
+        fit.fit_line(v, np.append(1.25 + 2e-3 * v[:-1], np.nan))
+
+
 def test_power_law():
     y = 160e-9 * (TK / fit.T0) ** 1.05
     r = fit.fit_power(TEMPS, y)
