@@ -1,7 +1,4 @@
-"""ACM (advanced compact model) sizing of the quotaref SCM PTAT stack and of its current
-generator.
-
-The unified current-control model (UICM) of the ACM gives a MOSFET's drain current as
+"""The unified current-control model (UICM) of the ACM gives a MOSFET's drain current as
 I_D = I_S * (i_f - i_r), with the specific current I_S = I_SQ * W/L and the forward and
 reverse inversion levels i_f, i_r set by the pinch-off voltage V_P through
 

@@ -1,12 +1,9 @@
-"""ACM equations: inversion level, the SCM's middle-node voltage and its slope, alpha of a
-stage.
-
-All voltages are normalised to the thermal voltage phi_t = k*T/q unless a name says volts.
-"""
 import math
 
 import numpy as np
 from scipy.optimize import brentq
+
+# voltages are in units of phi_t = k*T/q unless a name says volts
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
@@ -30,8 +27,8 @@ def _check_level(i, name="inversion level"):
 def uicm(i):
     """(V_P - V_S)/phi_t for the inversion level i (UICM)."""
     i = _check_level(i)
-    s = math.sqrt(1.0 + i)
-    return s - 2.0 + math.log(i / (s + 1.0))  # s - 1 written so that it keeps precision at small i
+    root = math.sqrt(1.0 + i)
+    return root - 2.0 + math.log(i / (root + 1.0))  # root - 1 written so that it keeps precision at small i
 
 
 def uicm_array(i):
@@ -39,8 +36,8 @@ def uicm_array(i):
     i = np.asarray(i, float)
     if not (np.all(np.isfinite(i)) and np.all(i > 0)):
         raise ValueError("inversion levels must be positive finite numbers")
-    s = np.sqrt(1.0 + i)
-    return s - 2.0 + np.log(i / (s + 1.0))
+    root = np.sqrt(1.0 + i)
+    return root - 2.0 + np.log(i / (root + 1.0))
 
 
 def level(v):
@@ -63,11 +60,11 @@ def scm_f(alpha, i_f2):
 
     which tends to ln(alpha) in weak inversion.
     """
-    a = float(alpha)
-    if not math.isfinite(a) or a <= 1.0:
+    ratio = float(alpha)
+    if not math.isfinite(ratio) or ratio <= 1.0:
         raise ValueError(f"alpha must be a finite number above 1, got {alpha!r}")
     i = _check_level(i_f2, "i_f2")
-    return uicm(a * i) - uicm(i)
+    return uicm(ratio * i) - uicm(i)
 
 
 def scm_alpha(s1, s2, i_through, i_top):
@@ -104,11 +101,11 @@ def scm_vx(temp_c, s1, s2, i_top, i_through, isq, n_s=1.0):
 def scm_slope(alpha, i_f2):
     """dF/dln(i_f2) of scm_f with every current of the SCM scaled together:
     (sqrt(1 + alpha*i) - sqrt(1 + i))/2, from d uicm(i)/d ln(i) = (sqrt(1 + i) + 1)/2."""
-    a = float(alpha)
-    if not math.isfinite(a) or a <= 1.0:
+    ratio = float(alpha)
+    if not math.isfinite(ratio) or ratio <= 1.0:
         raise ValueError(f"alpha must be a finite number above 1, got {alpha!r}")
     i = _check_level(i_f2, "i_f2")
-    return (math.sqrt(1.0 + a * i) - math.sqrt(1.0 + i)) / 2.0
+    return (math.sqrt(1.0 + ratio * i) - math.sqrt(1.0 + i)) / 2.0
 
 
 def scm_g(temp_c, alpha, i_f2, n_s=1.0):

@@ -1,6 +1,4 @@
-"""Current I0 of the self-biased generator qr_igen by the ACM.
-
-The NMOS pair MA, MB at equal current density copies VEB(Q1) to the node x, so the SCM of
+"""The NMOS pair MA, MB at equal current density copies VEB(Q1) to the node x, so the SCM of
 M1G (triode, x down to en) and M2G (diode, source x) holds delta VEB of the two pnp sites:
 
     n_s(T)*phi_t*F(alpha_G, i_f2G) = VEB(K*I0 on 1 unit) - VEB(2*I0 on N units)
@@ -75,38 +73,39 @@ def _device(device, temp_c):
 
 def solve(temp_c, n, k, unit, m1, m2, device, card=None):
     """Operating point of the loop at temp_c; device(temp_c) returns (I_SQ, n_s) of the unit."""
-    sz = sizes(n, k, unit, m1, m2)
+    sizing = sizes(n, k, unit, m1, m2)
     card = pnp.check_card(card if card is not None else pnp.load_card())
     i_sq, n_s = _device(device, temp_c)
-    vt, s2, alpha = phi_t(temp_c), sz["s2"], sz["alpha"]
+    vt, s2, alpha = phi_t(temp_c), sizing["s2"], sizing["alpha"]
 
     def dveb(i0):
-        return pnp.delta_veb(sz["k"] * i0, 1, 2.0 * i0, sz["n"], temp_c, card)
+        return pnp.delta_veb(sizing["k"] * i0, 1, 2.0 * i0, sizing["n"], temp_c, card)
 
     def miss(x):
         i0 = math.exp(x)
         return n_s * vt * scm_f(alpha, i0 / (i_sq * s2)) - dveb(i0)
 
     lo, hi = math.log(I0_LO), math.log(I0_HI)
-    m_lo, m_hi = miss(lo), miss(hi)
-    if not (m_lo < 0.0 < m_hi):
+    miss_low, miss_high = miss(lo), miss(hi)
+    if not (miss_low < 0.0 < miss_high):
         raise ValueError(f"no loop solution for I0 in {I0_LO:g}..{I0_HI:g} A at {temp_c:g} C: "
-                         f"VX_G - delta VEB is {m_lo * 1e3:+.2f} mV at the low end and "
-                         f"{m_hi * 1e3:+.2f} mV at the high end")
+                         f"VX_G - delta VEB is {miss_low * 1e3:+.2f} mV at the low end and "
+                         f"{miss_high * 1e3:+.2f} mV at the high end")
     i0 = math.exp(brentq(miss, lo, hi, xtol=1e-12, rtol=1e-14, maxiter=500))
     i_f2 = i0 / (i_sq * s2)
     return {"temp_c": float(temp_c), "i0": i0, "isq": i_sq, "n_s": n_s, "i_f2": i_f2,
             "alpha": alpha, "F": scm_f(alpha, i_f2), "g": scm_g(temp_c, alpha, i_f2, n_s),
-            "dveb": dveb(i0), "i_unit": 2.0 * i0 / sz["n"]}
+            "dveb": dveb(i0), "i_unit": 2.0 * i0 / sizing["n"]}
 
 
 def table(n, k, unit, m1, m2, device, card=None, temps=TEMPS):
     """solve() at each temperature, the rise I0(last)/I0(first) and its law exponent."""
-    t = [float(x) for x in temps]
-    if len(t) < 2 or any(not math.isfinite(x) for x in t) or any(b <= a for a, b in zip(t, t[1:])):
+    t = [float(temp) for temp in temps]
+    if (len(t) < 2 or any(not math.isfinite(temp) for temp in t)
+            or any(high <= low for low, high in zip(t, t[1:]))):
         raise ValueError(f"temperatures must be two or more, finite and rising, got {temps!r}")
     card = card if card is not None else pnp.load_card()
-    rows = [solve(x, n, k, unit, m1, m2, device, card) for x in t]
+    rows = [solve(temp, n, k, unit, m1, m2, device, card) for temp in t]
     rise = rows[-1]["i0"] / rows[0]["i0"]
     law = math.log(rise) / math.log((t[-1] + 273.15) / (t[0] + 273.15))
     return {"sizes": sizes(n, k, unit, m1, m2), "rows": rows, "rise": rise, "law": law}
@@ -123,64 +122,65 @@ def crossing(i, vx, dveb):
     if not (np.all(i > 0) and np.all(np.diff(i) > 0)):
         raise ValueError("sweep currents must be positive and rising")
     miss = vx - dveb
-    up = np.nonzero((miss[:-1] < 0) & (miss[1:] >= 0))[0]
-    if up.size == 0:
+    rises = np.nonzero((miss[:-1] < 0) & (miss[1:] >= 0))[0]
+    if rises.size == 0:
         raise ValueError(f"VX never rises through delta VEB in {i[0]:g}..{i[-1]:g} A")
-    j = int(up[0])
+    j = int(rises[0])
     x = np.log(i[j:j + 2])
     x0 = x[0] - miss[j] * (x[1] - x[0]) / (miss[j + 1] - miss[j])
     return math.exp(x0), float((vx[j + 1] - vx[j]) / (x[1] - x[0]))
 
 
-def sweep_deck(sz, corner, temp_c, root=None):
+def sweep_deck(sizing, corner, temp_c, root=None):
     """ngspice deck of the SCM alone on ideal currents, I0 swept in ln I0 over the bracket."""
-    w, l = sz["unit"]
+    w, l = sizing["unit"]
     lo, hi = math.log(I0_LO), math.log(I0_HI)
     lines = [f"* acm generator SCM of nfet_g5v0d10v5 W{w:g} L{l:g}, ideal currents, I0 swept"]
     lines += spice.header(corner, temp_c, root)
     lines += ["vlx lx 0 0", "bc 0 ns i = exp(v(lx))", "bx 0 x i = exp(v(lx))"]
-    lines += spice.scm_lines("g", "ns", "x", "0", "0", sz["m1"], sz["m2"], sz["unit"])
+    lines += spice.scm_lines("g", "ns", "x", "0", "0", sizing["m1"], sizing["m2"], sizing["unit"])
     lines += [".control", f"dc vlx {lo:.6f} {hi:.6f} {SWEEP_STEP}", "let gen_i = exp(v(lx))",
               "let gen_vx = v(x)", "wrdata gen_sweep.txt gen_i gen_vx", ".endc", ".end"]
     return "\n".join(lines) + "\n", int(round((hi - lo) / SWEEP_STEP)) + 1
 
 
-def check(sz, corner="tt", card=None, root=None, temps=TEMPS):
+def check(sizing, corner="tt", card=None, root=None, temps=TEMPS):
     """The SCM alone in ngspice (bulk = M1G source, both currents ideal and equal to I0) at each
     temperature, the loop closed on the card's delta VEB: [{'temp_c', 'i0', 'g'}]."""
     card = pnp.check_card(card if card is not None else pnp.load_card())
 
     def run(t):
-        deck, rows = sweep_deck(sz, corner, t, root)
+        deck, rows = sweep_deck(sizing, corner, t, root)
         _, files = spice.run(deck, ["gen_sweep.txt"])
         data = spice.read_table(files["gen_sweep.txt"], 4, rows)   # columns lx, I0, lx, VX
         i, vx = data[:, 1], data[:, 3]
-        dveb = [pnp.delta_veb(sz["k"] * x, 1, 2.0 * x, sz["n"], t, card) for x in i]
+        dveb = [pnp.delta_veb(sizing["k"] * current, 1, 2.0 * current, sizing["n"], t, card)
+                for current in i]
         i0, g = crossing(i, vx, dveb)
         return {"temp_c": float(t), "i0": i0, "g": g}
 
     # at most two ngspice at once
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return list(ex.map(run, temps))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(run, temps))
 
 
-def report(r, corner, checks=None):
-    sz = r["sizes"]
-    w, l = sz["unit"]
-    out = [f"unit nfet_g5v0d10v5 W{w:g} L{l:g} ({corner}); M2G {sz['m2'][0]} parallel x {sz['m2'][1]} "
-           f"series (S2G = {sz['s2']:.4g}), M1G {sz['m1'][0]} x {sz['m1'][1]} (S1G = {sz['s1']:.4g}); "
-           f"N = {sz['n']}, K = {sz['k']}; pnp card at typical",
+def report(result, corner, checks=None):
+    sizing = result["sizes"]
+    w, l = sizing["unit"]
+    out = [f"unit nfet_g5v0d10v5 W{w:g} L{l:g} ({corner}); M2G {sizing['m2'][0]} parallel x "
+           f"{sizing['m2'][1]} series (S2G = {sizing['s2']:.4g}), M1G {sizing['m1'][0]} x {sizing['m1'][1]} "
+           f"(S1G = {sizing['s1']:.4g}); N = {sizing['n']}, K = {sizing['k']}; pnp card at typical",
            "  T/C   I0/nA  I_SQ/nA    n_s  i_f2G  alpha_G      F  g/(mV/e)  dVEB/mV  I_en/nA a unit"
            + ("   ngspice: I0/nA  g/(mV/e)" if checks else "")]
-    for j, row in enumerate(r["rows"]):
+    for j, row in enumerate(result["rows"]):
         line = (f"{row['temp_c']:5.0f} {row['i0'] * 1e9:7.3f} {row['isq'] * 1e9:8.1f} {row['n_s']:6.4f} "
                 f"{row['i_f2']:6.3f} {row['alpha']:8.3f} {row['F']:6.3f} {row['g'] * 1e3:9.2f} "
                 f"{row['dveb'] * 1e3:8.3f} {row['i_unit'] * 1e9:15.3f}")
         if checks:
             line += f" {checks[j]['i0'] * 1e9:16.3f} {checks[j]['g'] * 1e3:9.2f}"
         out.append(line)
-    t0, t1 = r["rows"][0]["temp_c"], r["rows"][-1]["temp_c"]
-    out.append(f"ACM: rise I0({t1:g})/I0({t0:g}) = {r['rise']:.4f}, law m = {r['law']:.3f}")
+    t0, t1 = result["rows"][0]["temp_c"], result["rows"][-1]["temp_c"]
+    out.append(f"ACM: rise I0({t1:g})/I0({t0:g}) = {result['rise']:.4f}, law m = {result['law']:.3f}")
     if checks:
         rise = checks[-1]["i0"] / checks[0]["i0"]
         law = math.log(rise) / math.log((t1 + 273.15) / (t0 + 273.15))
@@ -190,35 +190,35 @@ def report(r, corner, checks=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--n", type=int, required=True, help="pnp units on en")
-    ap.add_argument("--k", type=int, required=True, help="PMOS units of I0 into Q1's branch")
-    ap.add_argument("--unit", type=float, nargs=2, required=True, metavar=("W", "L"),
-                    help="unit nfet, um")
-    ap.add_argument("--m1", type=int, nargs=2, required=True, metavar=("P", "S"),
-                    help="M1G: parallel paths, units in series")
-    ap.add_argument("--m2", type=int, nargs=2, required=True, metavar=("P", "S"),
-                    help="M2G: parallel paths, units in series")
-    ap.add_argument("--corner", choices=spice.CORNERS, default="tt")
-    ap.add_argument("--no-check", action="store_true", help="do not simulate the SCM")
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description="Current I0 of the self-biased generator qr_igen by the ACM.")
+    parser.add_argument("--n", type=int, required=True, help="pnp units on en")
+    parser.add_argument("--k", type=int, required=True, help="PMOS units of I0 into Q1's branch")
+    parser.add_argument("--unit", type=float, nargs=2, required=True, metavar=("W", "L"),
+                        help="unit nfet, um")
+    parser.add_argument("--m1", type=int, nargs=2, required=True, metavar=("P", "S"),
+                        help="M1G: parallel paths, units in series")
+    parser.add_argument("--m2", type=int, nargs=2, required=True, metavar=("P", "S"),
+                        help="M2G: parallel paths, units in series")
+    parser.add_argument("--corner", choices=spice.CORNERS, default="tt")
+    parser.add_argument("--no-check", action="store_true", help="do not simulate the SCM")
+    args = parser.parse_args(argv)
     try:
-        sz = sizes(a.n, a.k, a.unit, a.m1, a.m2)
+        sizing = sizes(args.n, args.k, args.unit, args.m1, args.m2)
     except ValueError as e:
-        ap.error(str(e))
+        parser.error(str(e))
 
     # at most two ngspice at once
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fits = list(ex.map(lambda t: isq.extract_source(a.corner, t, unit=a.unit)[0], TEMPS))
-    for f in fits:
-        print(size.fit_line(f))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fits = list(pool.map(lambda t: isq.extract_source(args.corner, t, unit=args.unit)[0], TEMPS))
+    for fit in fits:
+        print(size.fit_line(fit))
     try:
-        r = table(a.n, a.k, a.unit, a.m1, a.m2, size.Model(fits).at)
-        checks = None if a.no_check else check(sz, a.corner)
+        result = table(args.n, args.k, args.unit, args.m1, args.m2, size.Model(fits).at)
+        checks = None if args.no_check else check(sizing, args.corner)
     except ValueError as e:
         print(f"acm.gen: {e}", file=sys.stderr)
         return 1
-    print(report(r, a.corner, checks))
+    print(report(result, args.corner, checks))
     return 0
 
 

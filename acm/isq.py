@@ -1,7 +1,5 @@
-"""Specific current per square I_SQ and source slope factor n_s of a unit nfet_g5v0d10v5,
-fitted on the kit's models with ngspice.
-
-Source-referenced fit (used for every SCM). The unit, bulk at 0 and drain on its gate
+"""Source-referenced fit of the specific current per square I_SQ and the source slope factor
+n_s (used for every SCM). The unit nfet_g5v0d10v5, bulk at 0 and drain on its gate
 (saturated, as M2 of a stage), is swept in V_S at a grid of fixed V_G, and
 
     I_D = I_SQ * S * i_f,    (V_P(V_G) - V_S) / (n_s * phi_t) = uicm(i_f)
@@ -33,16 +31,16 @@ FIT_LO, FIT_HI = 1e-9, 1e-6       # I_D/S window of the source fit, A
 
 def source_lines(vg_grid=VG_GRID, unit=UNIT):
     """Netlist and control lines of the source sweep (nodes sg, sd, ss)."""
-    lo, hi, st = vg_grid
-    if not (0 < lo < hi and st > 0):
+    low, high, step = vg_grid
+    if not (0 < low < high and step > 0):
         raise ValueError(f"bad gate grid {vg_grid!r}")
     w, l = spice.unit_size(unit)
-    net = ["vsg sg 0 0", "vsa sg sd 0", "vss ss 0 0", spice.nfet("msrc", "sd", "sg", "ss", "0", w, l)]
-    ctl = [f"dc vss 0 {VS_MAX} {VS_STEP} vsg {lo} {hi} {st}",
-           "let src_id = abs(i(vsa))", "let src_vg = v(sg)", "wrdata src_sweep.txt src_id src_vg"]
-    n_vg = int(round((hi - lo) / st)) + 1
+    netlist = ["vsg sg 0 0", "vsa sg sd 0", "vss ss 0 0", spice.nfet("msrc", "sd", "sg", "ss", "0", w, l)]
+    control = [f"dc vss 0 {VS_MAX} {VS_STEP} vsg {low} {high} {step}",
+               "let src_id = abs(i(vsa))", "let src_vg = v(sg)", "wrdata src_sweep.txt src_id src_vg"]
+    n_vg = int(round((high - low) / step)) + 1
     n_vs = int(round(VS_MAX / VS_STEP)) + 1
-    return net, ctl, n_vg * n_vs
+    return netlist, control, n_vg * n_vs
 
 
 def fit_source(vs, idd, vg, temp_c, s=spice.UNIT_S, lo=FIT_LO, hi=FIT_HI):
@@ -57,25 +55,26 @@ def fit_source(vs, idd, vg, temp_c, s=spice.UNIT_S, lo=FIT_LO, hi=FIT_HI):
     if not (np.all(np.isfinite(vs)) and np.all(np.isfinite(idd)) and np.all(np.isfinite(vg))):
         raise ValueError("source sweep holds a non-finite number")
     grid = np.unique(np.round(vg, 6))
-    sel = [(np.round(vg, 6) == g) & (idd / s > lo) & (idd / s < hi) for g in grid]
-    keep = [k for k, m in enumerate(sel) if m.sum() >= 10]
+    windows = [(np.round(vg, 6) == gate) & (idd / s > lo) & (idd / s < hi) for gate in grid]
+    keep = [k for k, mask in enumerate(windows) if mask.sum() >= 10]
     if len(keep) < 3:
         raise ValueError("source fit needs three gate voltages with 10 points or more in the window")
-    grid, sel = grid[keep], [sel[k] for k in keep]
+    grid, windows = grid[keep], [windows[k] for k in keep]
     vt = phi_t(temp_c)
 
-    def res(p):  # p = ln I_SQ, n_s, V_P of each curve
-        isq, n_s = math.exp(p[0]), p[1]
-        return np.concatenate([p[2 + j] - n_s * vt * uicm_array(idd[m] / (isq * s)) - vs[m]
-                               for j, m in enumerate(sel)])
+    def residuals(params):  # ln I_SQ, n_s, V_P of each curve
+        isq, n_s = math.exp(params[0]), params[1]
+        return np.concatenate([params[2 + j] - n_s * vt * uicm_array(idd[mask] / (isq * s)) - vs[mask]
+                               for j, mask in enumerate(windows)])
 
-    p0 = [math.log(3e-7), 1.3] + [0.0] * len(grid)
-    p = least_squares(res, p0, bounds=([math.log(1e-10), 0.8] + [-2.0] * len(grid),
-                                       [math.log(1e-4), 3.0] + [2.0] * len(grid))).x
-    r = res(p)
-    return {"kind": "source", "isq": math.exp(p[0]), "n_s": float(p[1]), "vg": grid,
-            "vp": np.array(p[2:]), "rms_v": float(np.sqrt(np.mean(r * r))),
-            "max_v": float(np.max(np.abs(r))), "points": int(r.size), "temp_c": float(temp_c)}
+    start = [math.log(3e-7), 1.3] + [0.0] * len(grid)
+    params = least_squares(residuals, start, bounds=([math.log(1e-10), 0.8] + [-2.0] * len(grid),
+                                                     [math.log(1e-4), 3.0] + [2.0] * len(grid))).x
+    residual = residuals(params)
+    return {"kind": "source", "isq": math.exp(params[0]), "n_s": float(params[1]), "vg": grid,
+            "vp": np.array(params[2:]), "rms_v": float(np.sqrt(np.mean(residual * residual))),
+            "max_v": float(np.max(np.abs(residual))), "points": int(residual.size),
+            "temp_c": float(temp_c)}
 
 
 def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True, unit=UNIT,
@@ -91,7 +90,7 @@ def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True, u
     w, l = spice.unit_size(unit)
     lines = [f"* acm source-referenced sweep of nfet_g5v0d10v5 W{w:g} L{l:g}, bulk 0, drain on gate"]
     lines += spice.header(corner, temp_c, root)
-    op = []
+    echoes = []
     for k, (n, p, i_top, i_thr) in enumerate(stages):
         if not (math.isfinite(i_top) and i_top > 0 and math.isfinite(i_thr) and i_thr >= 0):
             raise ValueError(f"stage {k}: i_top must be > 0 and i_through >= 0, got {i_top!r}, {i_thr!r}")
@@ -100,22 +99,22 @@ def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True, u
                   # probe: one unit at the stage's V_G, saturated (drain = gate), source at bulk
                   f"ep{k} pg{k} 0 cg{k} 0 1", f"vp{k} pg{k} pd{k} 0",
                   spice.nfet(f"mp{k}", f"pd{k}", f"pg{k}", "0", "0", w, l)]
-        op += [f'echo "chk{k}_vx = $&v(cx{k})"', f'echo "chk{k}_vg = $&v(cg{k})"',
-               f'echo "chk{k}_isat0 = $&i(vp{k})"']
+        echoes += [f'echo "chk{k}_vx = $&v(cx{k})"', f'echo "chk{k}_vg = $&v(cg{k})"',
+                   f'echo "chk{k}_isat0 = $&i(vp{k})"']
     if not (sweep or stages):
         raise ValueError("nothing to run: no sweep and no stage")
-    net, ctl, npts = source_lines(vg_grid, (w, l)) if sweep else ([], [], 0)
-    control = [".control", "set num_threads=1"] + (["op"] + op if stages else []) + ctl
-    out, files = spice.run("\n".join(lines + net + control + [".endc", ".end"]) + "\n",
+    sweep_netlist, sweep_control, npts = source_lines(vg_grid, (w, l)) if sweep else ([], [], 0)
+    control = [".control", "set num_threads=1"] + (["op"] + echoes if stages else []) + sweep_control
+    out, files = spice.run("\n".join(lines + sweep_netlist + control + [".endc", ".end"]) + "\n",
                            ["src_sweep.txt"] if sweep else [])
     fit = None
     if sweep:
         data = spice.read_table(files["src_sweep.txt"], 4, npts)  # columns V_S, I_D, V_S, V_G
         fit = fit_source(data[:, 0], data[:, 1], data[:, 3], temp_c, w / l)
         fit.update({"corner": corner, "unit": (w, l)})
-    q = ("vx", "vg", "isat0")
-    vals = spice.read_values(out, [f"chk{k}_{x}" for k in range(len(stages)) for x in q])
-    return fit, [{x: vals[f"chk{k}_{x}"] for x in q} for k in range(len(stages))]
+    quantities = ("vx", "vg", "isat0")
+    values = spice.read_values(out, [f"chk{k}_{x}" for k in range(len(stages)) for x in quantities])
+    return fit, [{x: values[f"chk{k}_{x}"] for x in quantities} for k in range(len(stages))]
 
 
 # gate-referenced fit
@@ -123,21 +122,23 @@ def extract_source(corner="tt", temp_c=27.0, stages=(), root=None, sweep=True, u
 def fit_gate(vg, idd, temp_c, s=spice.UNIT_S, lo=1e-9, hi=3e-6):
     """Fit (I_SQ, n, VT0) of the diode-connected device on ln I_D over I_D/S in [lo, hi]."""
     vg, idd = np.asarray(vg, float), np.asarray(idd, float)
-    sel = (idd / s > lo) & (idd / s < hi)
-    if sel.sum() < 10:
+    window = (idd / s > lo) & (idd / s < hi)
+    if window.sum() < 10:
         raise ValueError("too few points in the gate fit window")
-    x, y, vt = vg[sel], np.log(idd[sel]), phi_t(temp_c)
+    x, y, vt = vg[window], np.log(idd[window]), phi_t(temp_c)
 
-    def res(p):
-        isq, n, vt0 = math.exp(p[0]), p[1], p[2]
+    def residuals(params):
+        isq, n, vt0 = math.exp(params[0]), params[1], params[2]
         i_f = [level((v - vt0) / n / vt) for v in x]
         i_r = [level(((v - vt0) / n - v) / vt) for v in x]   # drain at the gate
         return np.log(isq * s * (np.array(i_f) - np.array(i_r))) - y
 
-    p = least_squares(res, [math.log(1e-7), 1.5, 0.8], bounds=([-30, 1.0, 0.0], [-5, 4.0, 2.0])).x
-    r = res(p)
-    return {"kind": "gate", "isq": math.exp(p[0]), "n_s": 1.0, "n": float(p[1]), "vt0": float(p[2]),
-            "rms_ln": float(np.sqrt(np.mean(r * r))), "points": int(r.size), "temp_c": float(temp_c)}
+    params = least_squares(residuals, [math.log(1e-7), 1.5, 0.8],
+                           bounds=([-30, 1.0, 0.0], [-5, 4.0, 2.0])).x
+    residual = residuals(params)
+    return {"kind": "gate", "isq": math.exp(params[0]), "n_s": 1.0, "n": float(params[1]),
+            "vt0": float(params[2]), "rms_ln": float(np.sqrt(np.mean(residual * residual))),
+            "points": int(residual.size), "temp_c": float(temp_c)}
 
 
 def extract_gate(corner="tt", temp_c=27.0, root=None, unit=UNIT):

@@ -1,7 +1,5 @@
-"""V_EB of the kit's vertical pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) from its
-Gummel-Poon card.
-
-With base and collector at ground the emitter current of one unit is
+"""With base and collector at ground the emitter current of one unit of the kit's vertical pnp
+(sky130_fd_pr__pnp_05v5_W3p40L3p40) follows its Gummel-Poon card:
 
     I_E = IS(T)*(e^(V/(NF*phi_t)) - 1)*(1/q_b + 1/BF(T)) + ISE(T)*(e^(V/(NE*phi_t)) - 1)
 
@@ -37,32 +35,32 @@ def _real(v):
 
 def _num(expr, factors):
     """Evaluate a card expression after replacing the known multipliers by their values."""
-    e = expr.strip().strip("'{}")
+    text = expr.strip().strip("'{}")
     for k, v in factors.items():
-        e = re.sub(r"\b%s\b" % re.escape(k), repr(v), e)
-    if not re.fullmatch(r"[0-9eE+\-*/(). ]+", e):
-        raise ValueError(f"card expression not understood: {expr!r} -> {e!r}")
-    return float(eval(e, {"__builtins__": {}}, {}))  # digits and operators only (checked above)
+        text = re.sub(r"\b%s\b" % re.escape(k), repr(v), text)
+    if not re.fullmatch(r"[0-9eE+\-*/(). ]+", text):
+        raise ValueError(f"card expression not understood: {expr!r} -> {text!r}")
+    return float(eval(text, {"__builtins__": {}}, {}))  # digits and operators only (checked above)
 
 
 def read_card(text):
     """Parse the W3p40L3p40 subcircuit of the card text; return a dict of NEEDED numbers."""
-    m = re.search(r"\.subckt\s+%s\b(.*?)\.ends" % CELL, text, re.S | re.I)
-    if not m:
+    match = re.search(r"\.subckt\s+%s\b(.*?)\.ends" % CELL, text, re.S | re.I)
+    if not match:
         raise ValueError(f"{CELL} not found in the card text")
-    body = m.group(1)
+    body = match.group(1)
     # .param lines of the subcircuit (the dk* multipliers)
     params = dict(re.findall(r"\b(dk\w+)\s*=\s*([-+0-9.eE]+)", body))
     factors = {k: float(v) for k, v in params.items()}
     # typical corner, no mismatch: every switch multiplier is 1, every mismatch term 0
     factors.update({"sw_nw_rs_mult": 1.0, "sw_func_rdp": 1.0, "mm_bf": 0.0, "mm_is": 0.0})
-    vals = {}
+    values = {}
     for key in NEEDED:
-        mm = re.search(r"(?<![\w])%s\s*=\s*('[^']*'|\{[^}]*\}|[-+0-9.eE]+)" % key, body, re.I)
-        if not mm:
+        found = re.search(r"(?<![\w])%s\s*=\s*('[^']*'|\{[^}]*\}|[-+0-9.eE]+)" % key, body, re.I)
+        if not found:
             raise ValueError(f"parameter {key} missing from {CELL}")
-        vals[key] = _num(mm.group(1), factors)
-    return vals
+        values[key] = _num(found.group(1), factors)
+    return values
 
 
 def load_card(pdk_root=None):
@@ -92,11 +90,11 @@ def check_card(card):
 def emitter_current(v, temp_c, card):
     t, tn = temp_c + 273.15, card["tref"] + 273.15
     vt = phi_t(temp_c)
-    r = t / tn
-    f = card["eg"] / vt * (r - 1) + card["xti"] * math.log(r)
+    ratio = t / tn
+    f = card["eg"] / vt * (ratio - 1) + card["xti"] * math.log(ratio)
     is_t = card["is"] * math.exp(f)
-    bf_t = card["bf"] * r ** card["xtb"]
-    ise_t = card["ise"] * math.exp(f / card["ne"]) / r ** card["xtb"]
+    bf_t = card["bf"] * ratio ** card["xtb"]
+    ise_t = card["ise"] * math.exp(f / card["ne"]) / ratio ** card["xtb"]
     inv_qb = 1.0 - v / card["var"]
     return (is_t * math.expm1(v / (card["nf"] * vt)) * (inv_qb + 1 / bf_t)
             + ise_t * math.expm1(v / (card["ne"] * vt)))
@@ -125,6 +123,6 @@ def delta_veb(i_a, units_a, i_b, units_b, temp_c, card):
 def veb_slope(i_e, temp_c, card, units=1, i_exponent=0.0, dt=1.0):
     """dV_EB/dT (V/K) at temp_c, the current moving as T^i_exponent (PTAT-ish bias)."""
     t = temp_c + 273.15
-    lo = veb(i_e * ((t - dt) / t) ** i_exponent, temp_c - dt, card, units)
-    hi = veb(i_e * ((t + dt) / t) ** i_exponent, temp_c + dt, card, units)
-    return (hi - lo) / (2 * dt)
+    cold = veb(i_e * ((t - dt) / t) ** i_exponent, temp_c - dt, card, units)
+    hot = veb(i_e * ((t + dt) / t) ** i_exponent, temp_c + dt, card, units)
+    return (hot - cold) / (2 * dt)

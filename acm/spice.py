@@ -1,10 +1,3 @@
-"""ngspice runs for the ACM scripts.
-
-Every run is `ngspice -b` in a fresh temporary folder with its own .spiceinit (one thread,
-ngbehavior=hsa as in the sign-off runs) and the kit's combined models. Every MOS is a unit
-nfet_g5v0d10v5 with its junction areas and perimeters (0.29 um diffusion), by default the
-W2 L8 unit of the SCM stack.
-"""
 import math
 import os
 import re
@@ -28,13 +21,13 @@ def pdk_root(root=None):
 def header(corner, temp_c, root=None):
     if corner not in CORNERS:
         raise ValueError(f"corner must be one of {CORNERS}, got {corner!r}")
-    t = float(temp_c)
-    if not (math.isfinite(t) and -60.0 <= t <= 200.0):
+    temp = float(temp_c)
+    if not (math.isfinite(temp) and -60.0 <= temp <= 200.0):
         raise ValueError(f"temperature {temp_c!r} C is outside -60..200 C")
     lib = os.path.join(pdk_root(root), LIB)
     if not os.path.isfile(lib):
         raise FileNotFoundError(f"model library {lib} not found")
-    return [f".lib {lib} {corner}", f".option temp={t}"]
+    return [f".lib {lib} {corner}", f".option temp={temp}"]
 
 
 def unit_size(unit):
@@ -51,9 +44,9 @@ def unit_size(unit):
 def nfet(name, d, g, s, b, w=UNIT_W, l=UNIT_L):
     """One nfet_g5v0d10v5 instance line with its junction geometry."""
     w, l = unit_size((w, l))
-    a, p = w * 0.29, 2 * (w + 0.29)
+    area, perimeter = w * 0.29, 2 * (w + 0.29)
     return (f"x{name} {d} {g} {s} {b} {NFET} W={w} L={l} "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def stage_lines(tag, gate, x, src, bulk, n_series, p_parallel, unit=(UNIT_W, UNIT_L)):
@@ -88,43 +81,44 @@ def scm_lines(tag, gate, x, src, bulk, m1, m2, unit=(UNIT_W, UNIT_L)):
 
 def run(deck_text, outputs=(), timeout=300):
     """Run one deck; return (stdout, {name: text of each file in outputs})."""
-    with tempfile.TemporaryDirectory(prefix="acm_ngspice_") as d:
-        with open(os.path.join(d, "deck.sp"), "w") as f:
+    with tempfile.TemporaryDirectory(prefix="acm_ngspice_") as folder:
+        with open(os.path.join(folder, "deck.sp"), "w") as f:
             f.write(deck_text)
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
         try:
-            r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True,
-                               text=True, timeout=timeout)
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
         except FileNotFoundError as e:
             raise RuntimeError("ngspice is not installed on this machine") from e
         files = {}
         for name in outputs:
-            path = os.path.join(d, name)
+            path = os.path.join(folder, name)
             if not os.path.exists(path):
-                raise RuntimeError(f"ngspice wrote no {name} (rc {r.returncode}):\n"
-                                   f"{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
+                raise RuntimeError(f"ngspice wrote no {name} (rc {result.returncode}):\n"
+                                   f"{result.stdout[-1500:]}\n{result.stderr[-1500:]}")
             with open(path) as f:
                 files[name] = f.read()
-        if r.returncode != 0:
-            raise RuntimeError(f"ngspice failed ({r.returncode}):\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
-    return r.stdout, files
+        if result.returncode != 0:
+            raise RuntimeError(f"ngspice failed ({result.returncode}):\n{result.stdout[-1500:]}\n"
+                               f"{result.stderr[-1500:]}")
+    return result.stdout, files
 
 
 def read_table(text, ncols, nrows=None):
     """Parse `wrdata` text into an (nrows, ncols) float array; garbled text raises."""
     try:
-        rows = [[float(x) for x in ln.split()] for ln in text.splitlines() if ln.strip()]
+        rows = [[float(x) for x in line.split()] for line in text.splitlines() if line.strip()]
     except ValueError as e:
         raise RuntimeError(f"wrdata output is not numbers: {e}") from e
-    if not rows or any(len(r) != ncols for r in rows):
+    if not rows or any(len(row) != ncols for row in rows):
         raise RuntimeError(f"wrdata output has not {ncols} columns on every line")
-    a = np.array(rows)
-    if not np.all(np.isfinite(a)):
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
         raise RuntimeError("wrdata output holds a non-finite number")
-    if nrows is not None and len(a) != nrows:
-        raise RuntimeError(f"wrdata output has {len(a)} lines, {nrows} expected")
-    return a
+    if nrows is not None and len(table) != nrows:
+        raise RuntimeError(f"wrdata output has {len(table)} lines, {nrows} expected")
+    return table
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
@@ -133,19 +127,19 @@ _VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 def read_values(stdout, names):
     """Values printed by `echo "name = $&vec"` lines; each name must appear once, finite."""
     found = {}
-    for ln in stdout.splitlines():
-        m = _VALUE.match(ln)
-        if m and m.group(1) in names:
-            if m.group(1) in found:
-                raise RuntimeError(f"{m.group(1)} printed twice")
+    for line in stdout.splitlines():
+        match = _VALUE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise RuntimeError(f"{match.group(1)} printed twice")
             try:
-                v = float(m.group(2))
+                value = float(match.group(2))
             except ValueError as e:
-                raise RuntimeError(f"{m.group(1)} is not a number: {m.group(2)!r}") from e
-            if not math.isfinite(v):
-                raise RuntimeError(f"{m.group(1)} is not finite: {v!r}")
-            found[m.group(1)] = v
-    missing = [n for n in names if n not in found]
+                raise RuntimeError(f"{match.group(1)} is not a number: {match.group(2)!r}") from e
+            if not math.isfinite(value):
+                raise RuntimeError(f"{match.group(1)} is not finite: {value!r}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
     if missing:
         raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
     return found

@@ -75,83 +75,83 @@ def last_exit(t, v, final, tol, t_from):
 
 
 def parse(argv):
-    p = argparse.ArgumentParser(
+    parser = argparse.ArgumentParser(
         prog="python3 -m meas.settle",
         description="Settling time (last exit from a band around the final value) of an "
                     "ngspice wrdata waveform; prints NAME = value in ms.")
-    p.add_argument("file", help="ngspice wrdata output")
-    p.add_argument("--name", required=True, help="figure name printed as NAME = value")
-    p.add_argument("--band", type=float, required=True,
-                   help="band half-width as a fraction of |final| (0.01 for +-1 %%)")
-    p.add_argument("--final", type=float, nargs=2, required=True, metavar=("T0", "T1"),
-                   help="final window in seconds; final = time-weighted mean over it")
-    req = p.add_mutually_exclusive_group(required=True)
-    req.add_argument("--settled-abs", type=float, metavar="D",
-                     help="settled if max - min over the final window < D")
-    req.add_argument("--settled-rel", type=float, metavar="F",
-                     help="settled if max - min over the final window < F * |final|")
-    p.add_argument("--range", type=float, nargs=2, required=True, metavar=("LO", "HI"),
-                   help="the final must lie in [LO, HI] (after --scale)")
-    p.add_argument("--column", type=int, default=1,
-                   help="file column of the vector, 0-based; time is column 0 (default 1)")
+    parser.add_argument("file", help="ngspice wrdata output")
+    parser.add_argument("--name", required=True, help="figure name printed as NAME = value")
+    parser.add_argument("--band", type=float, required=True,
+                        help="band half-width as a fraction of |final| (0.01 for +-1 %%)")
+    parser.add_argument("--final", type=float, nargs=2, required=True, metavar=("T0", "T1"),
+                        help="final window in seconds; final = time-weighted mean over it")
+    limit = parser.add_mutually_exclusive_group(required=True)
+    limit.add_argument("--settled-abs", type=float, metavar="D",
+                       help="settled if max - min over the final window < D")
+    limit.add_argument("--settled-rel", type=float, metavar="F",
+                       help="settled if max - min over the final window < F * |final|")
+    parser.add_argument("--range", type=float, nargs=2, required=True, metavar=("LO", "HI"),
+                        help="the final must lie in [LO, HI] (after --scale)")
+    parser.add_argument("--column", type=int, default=1,
+                        help="file column of the vector, 0-based; time is column 0 (default 1)")
     # argparse reads a separate "-1e9" as an option name: write it joined, --scale=-1e9
-    p.add_argument("--scale", type=float, default=1.0, help="factor applied to the vector")
-    p.add_argument("--from", dest="t_from", type=float, metavar="T",
-                   help="check the band from T seconds on (default: the first sample)")
-    p.add_argument("--origin", type=float, default=0.0, metavar="T",
-                   help="print the time from T seconds on (default 0)")
-    p.add_argument("--peak", metavar="NAME",
-                   help="also print NAME = the peak from --from on over the final, in %%")
-    a = p.parse_args(argv)
-    numbers = [a.band, *a.final, *a.range, a.scale]
-    numbers += [x for x in (a.settled_abs, a.settled_rel, a.t_from, a.origin) if x is not None]
+    parser.add_argument("--scale", type=float, default=1.0, help="factor applied to the vector")
+    parser.add_argument("--from", dest="t_from", type=float, metavar="T",
+                        help="check the band from T seconds on (default: the first sample)")
+    parser.add_argument("--origin", type=float, default=0.0, metavar="T",
+                        help="print the time from T seconds on (default 0)")
+    parser.add_argument("--peak", metavar="NAME",
+                        help="also print NAME = the peak from --from on over the final, in %%")
+    args = parser.parse_args(argv)
+    numbers = [args.band, *args.final, *args.range, args.scale]
+    numbers += [x for x in (args.settled_abs, args.settled_rel, args.t_from, args.origin) if x is not None]
     if not all(math.isfinite(x) for x in numbers):
-        p.error("option values must be finite numbers")
-    for name in (a.name, a.peak):
+        parser.error("option values must be finite numbers")
+    for name in (args.name, args.peak):
         if name is not None and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", name):
-            p.error(f"{name!r} is not a figure name")
-    if a.peak == a.name:
-        p.error("--peak needs a name of its own")
-    if not 0 < a.band < 1:
-        p.error("--band must be a fraction between 0 and 1")
-    if not 0 <= a.final[0] < a.final[1]:
-        p.error("--final T0 T1 needs 0 <= T0 < T1")
-    if (a.settled_abs if a.settled_abs is not None else a.settled_rel) <= 0:
-        p.error("the settled limit must be positive")
-    if not a.range[0] < a.range[1]:
-        p.error("--range LO HI needs LO < HI")
-    if a.scale == 0:
-        p.error("--scale must not be 0")
-    return a
+            parser.error(f"{name!r} is not a figure name")
+    if args.peak == args.name:
+        parser.error("--peak needs a name of its own")
+    if not 0 < args.band < 1:
+        parser.error("--band must be a fraction between 0 and 1")
+    if not 0 <= args.final[0] < args.final[1]:
+        parser.error("--final T0 T1 needs 0 <= T0 < T1")
+    if (args.settled_abs if args.settled_abs is not None else args.settled_rel) <= 0:
+        parser.error("the settled limit must be positive")
+    if not args.range[0] < args.range[1]:
+        parser.error("--range LO HI needs LO < HI")
+    if args.scale == 0:
+        parser.error("--scale must not be 0")
+    return args
 
 
 # The final comes from the same run, so a run still moving at its end, or a dead output with a
 # band of zero width, would pass on the last exit alone. Such a run prints its stop time, which
 # fails the limit by itself, and a note with the reason.
-def measure(a):
+def measure(args):
     """Return (time in ms, reason or None, peak in % or None) for parsed options `a`."""
-    t, v = read_wrdata(a.file, a.column)
-    v = v * a.scale
-    t0, t1 = a.final
+    t, v = read_wrdata(args.file, args.column)
+    v = v * args.scale
+    t0, t1 = args.final
     if t1 > t[-1] and t1 - t[-1] <= 1e-6 * (t1 - t0):   # stop time written with 8 digits
         t1 = t[-1]
     if t0 < t[0] or t1 > t[-1]:
         raise InputError(f"final window {t0:g}..{t1:g} s is outside the data {t[0]:g}..{t[-1]:g} s")
     if not np.any((t >= t0) & (t <= t1)):
         raise InputError(f"no sample inside the final window {t0:g}..{t1:g} s")
-    t_from = t[0] if a.t_from is None else a.t_from
+    t_from = t[0] if args.t_from is None else args.t_from
     if not t[0] <= t_from < t[-1]:
         raise InputError(f"--from {t_from:g} s is outside the data {t[0]:g}..{t[-1]:g} s")
 
     final, spread = final_window(t, v, t0, t1)
-    limit = a.settled_abs if a.settled_abs is not None else a.settled_rel * abs(final)
-    tol = a.band * abs(final)
+    limit = args.settled_abs if args.settled_abs is not None else args.settled_rel * abs(final)
+    tol = args.band * abs(final)
     reasons = []
     if not spread < limit:
         reasons.append(f"final not settled: max-min {spread:.4g} over {t0 * 1e3:g}..{t1 * 1e3:g} ms,"
                        f" limit {limit:.4g}")
-    if not a.range[0] <= final <= a.range[1]:
-        reasons.append(f"final {final:.6g} outside {a.range[0]:g}..{a.range[1]:g}")
+    if not args.range[0] <= final <= args.range[1]:
+        reasons.append(f"final {final:.6g} outside {args.range[0]:g}..{args.range[1]:g}")
     peak = None
     if not reasons and final > 0:
         peak = (clip(t, v, t_from, t[-1])[1].max() / final - 1) * 100
@@ -160,24 +160,24 @@ def measure(a):
         reasons.append(f"outside the band at the last sample: {v[-1]:.6g} against"
                        f" {final:.6g} +- {tol:.4g}")
     if reasons:
-        return (t[-1] - a.origin) * 1e3, "; ".join(reasons), peak
-    return max(t_exit - a.origin, 0.0) * 1e3, None, peak
+        return (t[-1] - args.origin) * 1e3, "; ".join(reasons), peak
+    return max(t_exit - args.origin, 0.0) * 1e3, None, peak
 
 
 def main(argv=None):
-    a = parse(argv)
+    args = parse(argv)
     try:
-        figure, reason, peak = measure(a)
+        figure, reason, peak = measure(args)
     except InputError as e:
         print(f"settle: error: {e}", file=sys.stderr)
         return 2
-    print(f"{a.name} = {figure:.6g}")
-    if a.peak and peak is not None:
-        print(f"{a.peak} = {peak:.6g}")
+    print(f"{args.name} = {figure:.6g}")
+    if args.peak and peak is not None:
+        print(f"{args.peak} = {peak:.6g}")
     if reason:
-        print(f"note: {a.name} is the stop time: {reason}")
-    if a.peak and peak is None:
-        print(f"note: no {a.peak}: the final is not a settled positive value in range")
+        print(f"note: {args.name} is the stop time: {reason}")
+    if args.peak and peak is None:
+        print(f"note: no {args.peak}: the final is not a settled positive value in range")
     return 0
 
 

@@ -1,4 +1,3 @@
-"""The model bench of quotaref, run by signoff at each corner."""
 import os
 import re
 import shutil
@@ -41,9 +40,9 @@ def prepare(work, name):
     """Copy a deck into the run folder, its includes of bench files made absolute."""
     text = (DECKS / f"{name}.sp").read_text()
 
-    def absolute(m):
-        target = (DECKS / m.group(2)).resolve()
-        return f"{m.group(1)}{target}" if target.is_file() else m.group(0)
+    def absolute(match):
+        target = (DECKS / match.group(2)).resolve()
+        return f"{match.group(1)}{target}" if target.is_file() else match.group(0)
 
     text = re.sub(r"^(\.include\s+)(\S+)", absolute, text, flags=re.M)
     (work / f"{name}.sp").write_text(text)
@@ -67,7 +66,7 @@ def finish(work, name, job, outputs):
     text = (work / f"{name}.log").read_text()
     if rc != 0 or re.search(r"^\s*error", text, flags=re.M | re.I):
         raise RuntimeError(f"{name}.sp failed (exit {rc}):\n{text[-2000:]}")
-    return {o: (work / o).read_text() if (work / o).is_file() else None for o in outputs}
+    return {name: (work / name).read_text() if (work / name).is_file() else None for name in outputs}
 
 
 def run(work, name, outputs):
@@ -78,21 +77,21 @@ def table(files, name, ncols, scale):
     text = files.get(name)
     if text is None:
         raise RuntimeError(f"no {name}: its simulation wrote nothing")
-    a = read_table(text, ncols, len(scale))
-    if not np.allclose(a[:, 0], scale, atol=1e-6):
+    data = read_table(text, ncols, len(scale))
+    if not np.allclose(data[:, 0], scale, atol=1e-6):
         raise RuntimeError(f"{name}: sweep points differ from those expected")
-    return a
+    return data
 
 
 def law_inc(law, legs):
     names = ("i1_0", "i2_0", "i3_0", "i4_0", "iq_0", "ib_0")
     return (f".param t0={fit.T0} law_m={law['m']:.8g} law_m2={law['m2']:.8g}\n"
             ".func law(t) {exp(law_m*ln((t + 273.15)/t0) + law_m2*pow(ln((t + 273.15)/t0), 2))}\n"
-            + ".param " + " ".join(f"{n}={i:.8g}" for n, i in zip(names, legs)) + "\n")
+            + ".param " + " ".join(f"{name}={current:.8g}" for name, current in zip(names, legs)) + "\n")
 
 
-def model_card(p):
-    body = "\n".join(f"+ {k}={v:.10g}" for k, v in p.items())
+def model_card(params):
+    body = "\n".join(f"+ {k}={v:.10g}" for k, v in params.items())
     return f".model qr_fit qr_model\n{body}\n"
 
 
@@ -132,11 +131,11 @@ def main():
     buf_v = table(files, "buffer_vbat.txt", 2, VBATS)
     ac = read_table(files["buffer_ac.txt"] or "", 2)
 
-    tk = TEMPS + 273.15
-    rel = fit.law(tk, law["m"], law["m2"])
-    ie = legs[:5].sum() * rel
+    temp_k = TEMPS + 273.15
+    relative = fit.law(temp_k, law["m"], law["m2"])
+    ie = legs[:5].sum() * relative
     pnp_fit = fit.fit_pnp(TEMPS, pnp[:, 1], ie)
-    stack_fit = fit.fit_stack(TEMPS, stack[:, 1:5], np.outer(rel, legs[:4]), S1, S2)
+    stack_fit = fit.fit_stack(TEMPS, stack[:, 1:5], np.outer(relative, legs[:4]), S1, S2)
     offset = fit.fit_offset(TEMPS, buf_t[:, 1])
     vos_kv, _ = fit.fit_line(VBATS, buf_v[:, 1])
     tail = -buf_t[:, 2]
@@ -152,16 +151,17 @@ def main():
               "xisq": stack_fit["xisq"],
               "vos0": offset["vos0"], "vos1": offset["vos1"], "vos2": offset["vos2"], "vos_kv": vos_kv,
               "rout": fit.output_resistance(ac[:, 0], ac[:, 1], CLOAD),
-              "tail_0": float(np.mean(tail / rel)),
+              "tail_0": float(np.mean(tail / relative)),
               "idd_0": supply["y0"], "idd_m": supply["m"], "idd_kv": idd_kv * np.mean(-gen_v[:, 7]) / supply["y0"],
               "von": von}
     (work / "model_card.inc").write_text(model_card(params))
 
     # the compiled model
-    r = subprocess.run(["openvaf", str(VA), "-o", str(work / "qr_model.osdi")], capture_output=True,
-                       text=True, timeout=TIMEOUT)
-    if r.returncode != 0 or not (work / "qr_model.osdi").is_file():
-        raise RuntimeError(f"openvaf failed (exit {r.returncode}):\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
+    compiled = subprocess.run(["openvaf", str(VA), "-o", str(work / "qr_model.osdi")], capture_output=True,
+                              text=True, timeout=TIMEOUT)
+    if compiled.returncode != 0 or not (work / "qr_model.osdi").is_file():
+        raise RuntimeError(f"openvaf failed (exit {compiled.returncode}):\n{compiled.stdout[-1500:]}\n"
+                           f"{compiled.stderr[-1500:]}")
     files = run(work, "model", ["model_temp.txt", "model_vbat.txt"])
     mod_t = table(files, "model_temp.txt", 3, WHOLE_TEMPS)
     mod_v = table(files, "model_vbat.txt", 2, VBATS)
@@ -170,12 +170,12 @@ def main():
     if not (np.all(whole[:, 3] > 5e-9) and np.all((whole[:, 1] > 1.12) & (whole[:, 1] < 1.28))):
         raise RuntimeError("the whole reference is not running: generator below 5 nA or vref out of 1.12..1.28 V")
 
-    err = np.abs(mod_t[:, 1] - whole[:, 1])
+    error = np.abs(mod_t[:, 1] - whole[:, 1])
     print(f"note: fit residuals: law {law['max_rel'] * 100:.3f} %, pnp {pnp_fit['max_v'] * 1e3:.3f} mV, "
           f"stages {stack_fit['max_v'] * 1e3:.3f} mV, offset {offset['max_v'] * 1e3:.3f} mV, "
           f"supply {supply['max_rel'] * 100:.2f} %")
-    print(f"note: model against the whole at {WHOLE_TEMPS[np.argmax(err)]:g} C, largest")
-    print(f"model_err_mv = {err.max() * 1e3:.4f}")
+    print(f"note: model against the whole at {WHOLE_TEMPS[np.argmax(error)]:g} C, largest")
+    print(f"model_err_mv = {error.max() * 1e3:.4f}")
     print(f"model_vref_v = {np.interp(temp, WHOLE_TEMPS, mod_t[:, 1]):.5f}")
     print(f"model_tc_ppm = {box_tc_ppm(mod_t[:, 1]):.3f}")
     print(f"model_line_pct_per_v = {fit.fit_line(VBATS, mod_v[:, 1])[0] / np.mean(mod_v[:, 1]) * 100:.4f}")

@@ -1,7 +1,3 @@
-"""Parameters of qr_model.va from block simulations.
-
-Every fit takes temperatures in degrees Celsius and works in kelvin against T0.
-"""
 import math
 
 import numpy as np
@@ -9,7 +5,7 @@ from scipy.optimize import least_squares
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
-T0 = 300.15
+T0 = 300.15     # every fit takes temperatures in C and works in kelvin against T0
 
 
 def phi_t(temp_k):
@@ -25,22 +21,22 @@ def kelvin(temp_c):
     return t
 
 
-def _positive(name, a, shape=None):
-    a = np.asarray(a, float)
-    if shape is not None and a.shape != shape:
-        raise ValueError(f"{name} has shape {a.shape}, {shape} expected")
-    if not (np.all(np.isfinite(a)) and np.all(a > 0)):
+def _positive(name, values, shape=None):
+    values = np.asarray(values, float)
+    if shape is not None and values.shape != shape:
+        raise ValueError(f"{name} has shape {values.shape}, {shape} expected")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
         raise ValueError(f"{name} must be positive and finite everywhere")
-    return a
+    return values
 
 
-def _finite(name, a, shape=None):
-    a = np.asarray(a, float)
-    if shape is not None and a.shape != shape:
-        raise ValueError(f"{name} has shape {a.shape}, {shape} expected")
-    if not np.all(np.isfinite(a)):
+def _finite(name, values, shape=None):
+    values = np.asarray(values, float)
+    if shape is not None and values.shape != shape:
+        raise ValueError(f"{name} has shape {values.shape}, {shape} expected")
+    if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} holds a non-finite number")
-    return a
+    return values
 
 
 # generator law
@@ -58,19 +54,19 @@ def fit_law(temp_c, legs):
     legs = _positive("leg currents", legs)
     if legs.ndim != 2 or legs.shape[0] != t.size:
         raise ValueError("leg currents must be one row a temperature")
-    n, k = legs.shape
+    points, count = legs.shape
     x = np.log(t / T0)
     # ln I_jk = a_k + m x_j + m2 x_j^2, solved together
-    a = np.zeros((n * k, k + 2))
-    for j in range(k):
-        a[j * n:(j + 1) * n, j] = 1.0
-        a[j * n:(j + 1) * n, k] = x
-        a[j * n:(j + 1) * n, k + 1] = x * x
+    design = np.zeros((points * count, count + 2))
+    for j in range(count):
+        design[j * points:(j + 1) * points, j] = 1.0
+        design[j * points:(j + 1) * points, count] = x
+        design[j * points:(j + 1) * points, count + 1] = x * x
     y = np.log(legs.T.reshape(-1))
-    p, *_ = np.linalg.lstsq(a, y, rcond=None)
-    r = a @ p - y
-    return {"m": float(p[k]), "m2": float(p[k + 1]), "i0": np.exp(p[:k]),
-            "max_rel": float(np.max(np.abs(np.expm1(r))))}
+    solution, *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = design @ solution - y
+    return {"m": float(solution[count]), "m2": float(solution[count + 1]),
+            "i0": np.exp(solution[:count]), "max_rel": float(np.max(np.abs(np.expm1(residual))))}
 
 
 def fit_line(vbat, y):
@@ -80,25 +76,25 @@ def fit_line(vbat, y):
     y = _finite("values", y, v.shape)
     if v.size < 3 or np.any(np.diff(v) <= 0):
         raise ValueError("supply sweep needs three or more rising points")
-    slope, icpt = np.polyfit(v, y, 1)
-    return float(slope), float(icpt)
+    slope, intercept = np.polyfit(v, y, 1)
+    return float(slope), float(intercept)
 
 
 def turn_on(vbat, legs_sum):
     """Supply at which the legs' sum falls to half its value at the sweep's first point;
     vbat runs downwards from the live state."""
     v = _finite("supply", vbat)
-    s = _finite("legs", legs_sum, v.shape)
+    total = _finite("legs", legs_sum, v.shape)
     if v.size < 3 or np.any(np.diff(v) >= 0):
         raise ValueError("turn-on sweep must run downwards over three or more points")
-    half = 0.5 * s[0]
-    below = np.nonzero(s < half)[0]
+    half = 0.5 * total[0]
+    below = np.nonzero(total < half)[0]
     if below.size == 0:
         raise ValueError("the legs never fall to half their current in the turn-on sweep")
     j = below[0]
     if j == 0:
         raise ValueError("the legs are below half their current at the sweep's start")
-    return float(v[j - 1] + (half - s[j - 1]) * (v[j] - v[j - 1]) / (s[j] - s[j - 1]))
+    return float(v[j - 1] + (half - total[j - 1]) * (v[j] - v[j - 1]) / (total[j] - total[j - 1]))
 
 
 # pnp
@@ -110,31 +106,31 @@ def fit_pnp(temp_c, veb, ie):
     veb = _positive("VEB", veb, t.shape)
     ie = _positive("emitter current", ie, t.shape)
     vt = phi_t(t)
-    r = t / T0
+    ratio = t / T0
     # VEB - vt ln IE = -vt ln is0 - xti vt ln r - eg (r - 1)
-    a = np.column_stack([-vt, -vt * np.log(r), -(r - 1.0)])
+    design = np.column_stack([-vt, -vt * np.log(ratio), -(ratio - 1.0)])
     y = veb - vt * np.log(ie)
-    p, *_ = np.linalg.lstsq(a, y, rcond=None)
-    res = a @ p - y
-    return {"is0": float(math.exp(p[0])), "xti": float(p[1]), "eg": float(p[2]),
-            "max_v": float(np.max(np.abs(res)))}
+    solution, *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = design @ solution - y
+    return {"is0": float(math.exp(solution[0])), "xti": float(solution[1]), "eg": float(solution[2]),
+            "max_v": float(np.max(np.abs(residual)))}
 
 
 def veb_model(temp_k, ie, is0, xti, eg):
     t = np.asarray(temp_k, float)
     vt = phi_t(t)
-    r = t / T0
-    return vt * (np.log(ie / is0) - xti * np.log(r)) - eg * (r - 1.0)
+    ratio = t / T0
+    return vt * (np.log(ie / is0) - xti * np.log(ratio)) - eg * (ratio - 1.0)
 
 
 # stack
 
 def scm_f(alpha, i):
     """F(alpha, i) = sqrt(1 + alpha i) - sqrt(1 + i) + ln((sqrt(1 + alpha i) - 1)/(sqrt(1 + i) - 1))."""
-    a, i = np.asarray(alpha, float), np.asarray(i, float)
-    sa, si = np.sqrt(1.0 + a * i), np.sqrt(1.0 + i)
+    ratio, i = np.asarray(alpha, float), np.asarray(i, float)
+    root_alpha, root_one = np.sqrt(1.0 + ratio * i), np.sqrt(1.0 + i)
     # sqrt(1 + y) - 1 = y/(sqrt(1 + y) + 1) keeps precision in weak inversion
-    return sa - si + np.log((a * i / (sa + 1.0)) / (i / (si + 1.0)))
+    return root_alpha - root_one + np.log((ratio * i / (root_alpha + 1.0)) / (i / (root_one + 1.0)))
 
 
 def stage_alpha(s1, s2, legs):
@@ -161,16 +157,16 @@ def fit_stack(temp_c, vx, legs, s1, s2):
     if not (math.isfinite(s2) and s2 > 0):
         raise ValueError("S2 must be positive")
 
-    def res(p):
-        return (stack_vx(t, legs, s1, s2, p[0], p[1], math.exp(p[2]), p[3]) - vx).ravel()
+    def residuals(params):
+        return (stack_vx(t, legs, s1, s2, params[0], params[1], math.exp(params[2]), params[3]) - vx).ravel()
 
-    fit = least_squares(res, [1.5, -5e-4, math.log(3e-7), 1.0], x_scale=[0.1, 1e-4, 1.0, 0.5],
+    fit = least_squares(residuals, [1.5, -5e-4, math.log(3e-7), 1.0], x_scale=[0.1, 1e-4, 1.0, 0.5],
                         bounds=([0.8, -5e-3, math.log(1e-10), -3.0], [3.0, 5e-3, math.log(1e-4), 5.0]))
     if not fit.success:
         raise RuntimeError(f"stack fit did not converge: {fit.message}")
-    p = fit.x
-    return {"ns0": float(p[0]), "ns1": float(p[1]), "isq0": float(math.exp(p[2])), "xisq": float(p[3]),
-            "max_v": float(np.max(np.abs(res(p))))}
+    params = fit.x
+    return {"ns0": float(params[0]), "ns1": float(params[1]), "isq0": float(math.exp(params[2])),
+            "xisq": float(params[3]), "max_v": float(np.max(np.abs(residuals(params))))}
 
 
 # buffer
@@ -180,31 +176,33 @@ def fit_offset(temp_c, vos):
     t = kelvin(temp_c)
     vos = _finite("offset", vos, t.shape)
     c2, c1, c0 = np.polyfit(t - T0, vos, 2)
-    res = np.polyval([c2, c1, c0], t - T0) - vos
-    return {"vos0": float(c0), "vos1": float(c1), "vos2": float(c2), "max_v": float(np.max(np.abs(res)))}
+    residual = np.polyval([c2, c1, c0], t - T0) - vos
+    return {"vos0": float(c0), "vos1": float(c1), "vos2": float(c2),
+            "max_v": float(np.max(np.abs(residual)))}
 
 
 def output_resistance(freq, gain, cload):
     """1/gm of the unity-gain buffer from its -3 dB frequency with cload on the output."""
-    f = _positive("frequency", freq)
-    g = _positive("gain", gain, f.shape)
+    frequency = _positive("frequency", freq)
+    gain = _positive("gain", gain, frequency.shape)
     if not (math.isfinite(cload) and cload > 0):
         raise ValueError("load must be positive")
-    if np.any(np.diff(f) <= 0):
+    if np.any(np.diff(frequency) <= 0):
         raise ValueError("frequencies must rise")
-    target = g[0] / math.sqrt(2.0)
-    below = np.nonzero(g < target)[0]
+    target = gain[0] / math.sqrt(2.0)
+    below = np.nonzero(gain < target)[0]
     if below.size == 0 or below[0] == 0:
         raise ValueError("the gain never falls 3 dB in the sweep")
     j = below[0]
-    lf = np.interp(target, [g[j], g[j - 1]], [math.log(f[j]), math.log(f[j - 1])])
-    return 1.0 / (2.0 * math.pi * math.exp(lf) * cload)
+    log_frequency = np.interp(target, [gain[j], gain[j - 1]],
+                              [math.log(frequency[j]), math.log(frequency[j - 1])])
+    return 1.0 / (2.0 * math.pi * math.exp(log_frequency) * cload)
 
 
 def fit_power(temp_c, y):
     """y(T) = y0 (T/T0)^m for a positive quantity (a supply current)."""
     t = kelvin(temp_c)
     y = _positive("values", y, t.shape)
-    m, a = np.polyfit(np.log(t / T0), np.log(y), 1)
-    res = np.exp(a) * (t / T0) ** m / y - 1.0
-    return {"y0": float(math.exp(a)), "m": float(m), "max_rel": float(np.max(np.abs(res)))}
+    m, log_y0 = np.polyfit(np.log(t / T0), np.log(y), 1)
+    residual = np.exp(log_y0) * (t / T0) ** m / y - 1.0
+    return {"y0": float(math.exp(log_y0)), "m": float(m), "max_rel": float(np.max(np.abs(residual)))}

@@ -1,4 +1,3 @@
-"""Tests of the ACM sizing of the SCM PTAT stack in acm/."""
 import math
 import sys
 from pathlib import Path
@@ -49,15 +48,15 @@ def test_alpha_of_a_stack_stage():
     # stage 2 of qr_scm: M2 = 4 parallel W2 L8 (S2 = 1), M1 = 4 series W2 L8 (S1 = 1/16),
     # leg 10 nA, 20 nA from the two stages above: alpha = 1 + 16*(1 + 20/10) = 49
     assert scm_alpha(0.25 / 4, 4 * 0.25, 20e-9, 10e-9) == pytest.approx(49.0, rel=1e-12)
-    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 1e-6, "n_s": 1.0}]), 4, 4, 10e-9, 20e-9)
-    assert st["alpha"] == pytest.approx(49.0) and st["i_f2"] == pytest.approx(0.01)
+    stage = size.stage(size.Model([{"temp_c": 27.0, "isq": 1e-6, "n_s": 1.0}]), 4, 4, 10e-9, 20e-9)
+    assert stage["alpha"] == pytest.approx(49.0) and stage["i_f2"] == pytest.approx(0.01)
 
 
 def test_stage_is_ptat_with_constant_parameters():
     # with I_SQ and n_s constant in T and currents ~ T^law matched to I_SQ (law 0: I_SQ
     # constant), the levels are constant and VX = n_s*phi_t*F is PTAT: dVX/dT = VX/T.
-    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 4.8e-7, "n_s": 1.49}]), 4, 4, 10e-9, 20e-9, law=0.0)
-    assert st["dvx_dt"] == pytest.approx(st["vx"] / 300.15, rel=1e-5)
+    stage = size.stage(size.Model([{"temp_c": 27.0, "isq": 4.8e-7, "n_s": 1.49}]), 4, 4, 10e-9, 20e-9, law=0.0)
+    assert stage["dvx_dt"] == pytest.approx(stage["vx"] / 300.15, rel=1e-5)
 
 
 def test_pnp_hand_case():
@@ -78,8 +77,8 @@ def test_ideal_acm_stage_figure():
     # sum VX = -T*dV_EB/dT with the bias ~T^0.5:
     #   4 stages * 6.25 * 25.852 mV = 0.6463 V = 300 K * 2.154 mV/K.
     # The card gives -2.139 mV/K there: F = 300.15*2.139e-3/(4*25.865e-3) = 6.21 (0.7 % off).
-    r = size.pnp_target([10e-9] * 4, 10e-9, law=0.5)
-    assert r["ptat"] / (4 * phi_t(27.0)) == pytest.approx(6.25, abs=0.06)
+    result = size.pnp_target([10e-9] * 4, 10e-9, law=0.5)
+    assert result["ptat"] / (4 * phi_t(27.0)) == pytest.approx(6.25, abs=0.06)
     # On the kit it does not apply as it stands: the source slope factor n_s ~ 1.49 makes the
     # F a stage needs 6.25/1.49 = 4.2, and n_s falling with T breaks the PTAT rule.
 
@@ -90,11 +89,11 @@ def test_stage_known_answer():
     #   S2 = 2/8 = 0.25, I_SQ = 40 nA: i_f2 = 30 nA/(40 nA*0.25) = 3
     #   F = sqrt(1 + 48) - sqrt(1 + 3) + ln((7 - 1)/(2 - 1)) = 5 + ln 6 = 6.791759
     #   VX = 1.5 * 25.86493 mV (300.15 K) * 6.791759 = 263.503 mV
-    st = size.stage(size.Model([{"temp_c": 27.0, "isq": 40e-9, "n_s": 1.5}]), 5, 1, 30e-9, 60e-9)
-    assert st["alpha"] == pytest.approx(16.0, rel=1e-12)
-    assert st["i_f2"] == pytest.approx(3.0, rel=1e-12)
-    assert st["F"] == pytest.approx(6.791759, abs=1e-6)
-    assert st["vx"] == pytest.approx(0.263503, abs=1e-6)
+    stage = size.stage(size.Model([{"temp_c": 27.0, "isq": 40e-9, "n_s": 1.5}]), 5, 1, 30e-9, 60e-9)
+    assert stage["alpha"] == pytest.approx(16.0, rel=1e-12)
+    assert stage["i_f2"] == pytest.approx(3.0, rel=1e-12)
+    assert stage["F"] == pytest.approx(6.791759, abs=1e-6)
+    assert stage["vx"] == pytest.approx(0.263503, abs=1e-6)
 
 
 def test_stack_sizing_known_answer():
@@ -105,18 +104,18 @@ def test_stack_sizing_known_answer():
     # 150.99 mV, every stage needs alpha = 49: N = 3, 4, 6 and 12 units.
     # A swapped leg and through current (stage 1: alpha = 1 + 4 N (1 + 1/3)) would ask N = 9.
     model = size.Model([{"temp_c": 27.0, "isq": 1e-2, "n_s": 1.5}])
-    r = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, want=0.603970)
-    assert [s["n_series"] for s in r["stages"]] == [3, 4, 6, 12]
-    assert [s["n_real"] for s in r["stages"]] == pytest.approx([3, 4, 6, 12], rel=2e-4)
-    for s in r["stages"]:
-        assert s["alpha"] == pytest.approx(49.0, rel=1e-12)
-        assert s["vx"] == pytest.approx(0.150992, abs=2e-6)
-    assert r["sum_vx"] == pytest.approx(0.603970, abs=1e-5)
+    result = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, want=0.603970)
+    assert [row["n_series"] for row in result["stages"]] == [3, 4, 6, 12]
+    assert [row["n_real"] for row in result["stages"]] == pytest.approx([3, 4, 6, 12], rel=2e-4)
+    for row in result["stages"]:
+        assert row["alpha"] == pytest.approx(49.0, rel=1e-12)
+        assert row["vx"] == pytest.approx(0.150992, abs=2e-6)
+    assert result["sum_vx"] == pytest.approx(0.603970, abs=1e-5)
     # the stack of qr_scm evaluated as it stands: stage 4 has 10 units, alpha = 1 + 4*10 = 41,
     # VX = 1.5 * 25.86493 mV * ln 41 = 144.077 mV
-    r = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, stack=[3, 4, 6, 10])
-    assert r["stages"][3]["alpha"] == pytest.approx(41.0, rel=1e-12)
-    assert r["stages"][3]["vx"] == pytest.approx(0.144077, abs=2e-6)
+    result = size.size_stack(model, [10e-9] * 4, p=4, target="ptat", law=0.0, stack=[3, 4, 6, 10])
+    assert result["stages"][3]["alpha"] == pytest.approx(41.0, rel=1e-12)
+    assert result["stages"][3]["vx"] == pytest.approx(0.144077, abs=2e-6)
 
 
 # model of I_SQ and n_s between fits
@@ -140,8 +139,8 @@ def test_model_through_three_fits(order):
     fits = [{"temp_c": 0.0, "isq": 400e-9, "n_s": 1.504}, {"temp_c": 27.0, "isq": 480e-9, "n_s": 1.488},
             {"temp_c": 70.0, "isq": 640e-9, "n_s": 1.451}]
     model = size.Model([fits[k] for k in order])
-    for f in fits:
-        assert model.at(f["temp_c"]) == pytest.approx((f["isq"], f["n_s"]), rel=1e-9)
+    for fit in fits:
+        assert model.at(fit["temp_c"]) == pytest.approx((fit["isq"], fit["n_s"]), rel=1e-9)
 
 
 # source-referenced fit
@@ -189,10 +188,10 @@ def test_source_fit_refuses_short_or_garbled_sweeps():
 def test_stage_against_ngspice():
     # Stage 2 of the stack: N = 4, P = 4 (unit W2 L8), 10 nA into the gate, 20 nA injected at
     # x, so 30 nA through M1; bulk = M1 source = 0; tt, 27 C.
-    fit, (chk,) = isq.extract_source("tt", 27.0, stages=[(4, 4, 10e-9, 20e-9)])
+    fit, (check,) = isq.extract_source("tt", 27.0, stages=[(4, 4, 10e-9, 20e-9)])
     assert fit["kind"] == "source" and fit["rms_v"] < 1.5e-3 and fit["max_v"] < 4e-3
     vt, n_s, i_f2 = phi_t(27.0), fit["n_s"], 10e-9 / (fit["isq"] * 1.0)
-    sim = chk["vx"]
+    simulated = check["vx"]
     # Tolerance of the fit alone: VX is the difference of two points (i_f2 and alpha*i_f2) of
     # the fitted curve, each off by up to the fit's residual (rms 0.84 mV, max 3 mV when run):
     # sqrt(2)*rms ~ 1.2 mV, taken twice: 2.5 mV (1.5 % of VX).
@@ -200,20 +199,20 @@ def test_stage_against_ngspice():
     # (1) alpha measured in the same op: M1's forward current per unit is one unit at the
     # stage's V_G, saturated, source at bulk (isat0); M2's level is i_top/P per unit, so
     # alpha_eff = isat0*P/i_top, with no assumption on M1's triode behaviour.
-    alpha_eff = chk["isat0"] * 4 / 10e-9
-    assert abs(n_s * vt * scm_f(alpha_eff, i_f2) - sim) < tol_fit
+    alpha_eff = check["isat0"] * 4 / 10e-9
+    assert abs(n_s * vt * scm_f(alpha_eff, i_f2) - simulated) < tol_fit
     # (2) the ACM's alpha = 1 + P*N*(1 + 20/10) = 49 assumes M1's reverse level equals
     # i_f2; the kit's triode M1 carries less than that gives (30 nA against about 34.6 nA
     # when run), so the ACM lies below ngspice by n_s*phi_t*ln(alpha_eff/alpha) (+5.4 mV when
     # run), and within tol_fit of ngspice once that term is added.
     alpha = 1 + 4 * 4 * (1 + 20 / 10)
     triode = n_s * vt * math.log(alpha_eff / alpha)
-    acm = n_s * vt * scm_f(alpha, i_f2)
+    acm_vx = n_s * vt * scm_f(alpha, i_f2)
     assert 0 < triode < 8e-3
-    assert abs(acm + triode - sim) < tol_fit
-    assert sim - 9e-3 < acm < sim          # stated: ACM 0..9 mV (0..5.5 %) below ngspice
+    assert abs(acm_vx + triode - simulated) < tol_fit
+    assert simulated - 9e-3 < acm_vx < simulated          # stated: ACM 0..9 mV (0..5.5 %) below ngspice
     # the ideal ACM source term (n_s = 1, as the gate-referenced fit implies) is 33 % low
-    assert acm / n_s < sim - 40e-3
+    assert acm_vx / n_s < simulated - 40e-3
 
 
 # missing or garbled input

@@ -1,5 +1,3 @@
-"""Tests of the generator's loop in acm/: delta VEB of two pnp sites, the SCM's slope g and the
-solve of I0."""
 import math
 import os
 import sys
@@ -64,9 +62,9 @@ def test_delta_veb_against_ngspice():
     lines += [f"xqb{j} 0 0 eb {cell}" for j in range(24)]
     lines += [".control", "op", 'echo "va = $&v(ea)"', 'echo "vb = $&v(eb)"', ".endc", ".end"]
     out, _ = spice.run("\n".join(lines) + "\n")
-    v = spice.read_values(out, ["va", "vb"])
-    assert pnp.veb(12e-9, 27.0, card) == pytest.approx(v["va"], abs=1e-4)
-    assert pnp.delta_veb(12e-9, 1, 12e-9, 24, 27.0, card) == pytest.approx(v["va"] - v["vb"], abs=1e-4)
+    volts = spice.read_values(out, ["va", "vb"])
+    assert pnp.veb(12e-9, 27.0, card) == pytest.approx(volts["va"], abs=1e-4)
+    assert pnp.delta_veb(12e-9, 1, 12e-9, 24, 27.0, card) == pytest.approx(volts["va"] - volts["vb"], abs=1e-4)
 
 
 # slope g
@@ -85,8 +83,8 @@ def test_scm_slope_hand_case():
 @pytest.mark.parametrize("alpha, i", [(5.889, 0.45), (16.0, 0.02), (2.0, 30.0)])
 def test_scm_slope_is_the_derivative_of_f(alpha, i):
     h = 1e-5
-    num = (scm_f(alpha, i * math.exp(h)) - scm_f(alpha, i * math.exp(-h))) / (2 * h)
-    assert scm_slope(alpha, i) == pytest.approx(num, rel=1e-7)
+    numeric = (scm_f(alpha, i * math.exp(h)) - scm_f(alpha, i * math.exp(-h))) / (2 * h)
+    assert scm_slope(alpha, i) == pytest.approx(numeric, rel=1e-7)
 
 
 # the loop
@@ -108,17 +106,17 @@ def test_loop_known_answer(n, k, i_unit):
     # i.e. alpha_G*i_f2G = 8 and i_f2G = 3 with alpha_G = 8/3.
     # I0 = 3 * 100 nA * 0.25 = 75 nA at every temperature, so the rise is 1 and m = 0;
     # the en units carry 2*75 nA/N; g at 27 C = 1.877010 * 25.8649 mV * (3 - 2)/2 = 24.274 mV.
-    r = gen.table(n, k, UNIT, M1, M2, constant_device, IDEAL)
-    for row in r["rows"]:
+    result = gen.table(n, k, UNIT, M1, M2, constant_device, IDEAL)
+    for row in result["rows"]:
         assert row["alpha"] == pytest.approx(8 / 3, rel=1e-12)
         assert row["i0"] == pytest.approx(75e-9, rel=1e-6)
         assert row["i_f2"] == pytest.approx(3.0, rel=1e-6)
         assert row["F"] == pytest.approx(1.693147, abs=1e-6)
         assert row["i_unit"] == pytest.approx(i_unit, rel=1e-6)
         assert row["dveb"] == pytest.approx(math.log(24) * phi_t(row["temp_c"]), abs=1e-8)
-    assert r["rows"][1]["dveb"] == pytest.approx(82.2001e-3, abs=2e-7)
-    assert r["rows"][1]["g"] == pytest.approx(24.274e-3, abs=2e-6)
-    assert r["rise"] == pytest.approx(1.0, abs=1e-6) and abs(r["law"]) < 1e-5
+    assert result["rows"][1]["dveb"] == pytest.approx(82.2001e-3, abs=2e-7)
+    assert result["rows"][1]["g"] == pytest.approx(24.274e-3, abs=2e-6)
+    assert result["rise"] == pytest.approx(1.0, abs=1e-6) and abs(result["law"]) < 1e-5
 
 
 def test_loop_follows_isq_law():
@@ -126,9 +124,9 @@ def test_loop_follows_isq_law():
     # (343.15/273.15)^1.2 = 1.31492
     def device(temp_c):
         return 100e-9 * ((temp_c + 273.15) / 300.15) ** 1.2, NS_HAND
-    r = gen.table(24, 2, UNIT, M1, M2, device, IDEAL)
-    assert r["rows"][1]["i0"] == pytest.approx(75e-9, rel=1e-6)
-    assert r["rise"] == pytest.approx(1.31492, abs=1e-5) and r["law"] == pytest.approx(1.2, abs=1e-5)
+    result = gen.table(24, 2, UNIT, M1, M2, device, IDEAL)
+    assert result["rows"][1]["i0"] == pytest.approx(75e-9, rel=1e-6)
+    assert result["rise"] == pytest.approx(1.31492, abs=1e-5) and result["law"] == pytest.approx(1.2, abs=1e-5)
 
 
 def test_loop_without_solution_raises():
@@ -155,11 +153,11 @@ def test_generator_scm_against_ngspice():
     # When run: ngspice 9.12 nA and 18.2 mV/e; the ACM 14.98 nA and 13.5 mV/e from the fitted
     # I_SQ = 333.9 nA and n_s = 1.4775, because the kit's 11-unit series path carries 12 %
     # less than 1/11 of a unit and the ACM's VX is 7 mV low at a given I0.
-    sz = gen.sizes(24, 2, UNIT, (9, 11), (2, 1))
-    (c,) = gen.check(sz, "tt", temps=(27.0,))
-    assert 8.5e-9 < c["i0"] < 9.8e-9 and 16e-3 < c["g"] < 20.5e-3
-    acm = gen.solve(27.0, 24, 2, UNIT, (9, 11), (2, 1), lambda t: (333.9e-9, 1.4775))
-    assert 1.4 < acm["i0"] / c["i0"] < 1.9
+    sizing = gen.sizes(24, 2, UNIT, (9, 11), (2, 1))
+    (check,) = gen.check(sizing, "tt", temps=(27.0,))
+    assert 8.5e-9 < check["i0"] < 9.8e-9 and 16e-3 < check["g"] < 20.5e-3
+    acm_row = gen.solve(27.0, 24, 2, UNIT, (9, 11), (2, 1), lambda t: (333.9e-9, 1.4775))
+    assert 1.4 < acm_row["i0"] / check["i0"] < 1.9
 
 
 # bad and garbled input

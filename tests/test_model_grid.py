@@ -11,21 +11,21 @@ spec.loader.exec_module(model_grid)
 TEMPS, VBATS = model_grid.GRID_TEMPS, model_grid.GRID_VBATS
 
 
-def grid_text(f):
-    return "\n".join(f"{v} {f(t, v)} -1.5e-7" for t in TEMPS for v in VBATS)
+def grid_text(law):
+    return "\n".join(f"{v} {law(t, v)} -1.5e-7" for t in TEMPS for v in VBATS)
 
 
 def test_grid_and_compare():
     grid, idd = model_grid.grid_values(grid_text(lambda t, v: 1.25 + 1e-3 * (v - 3.0) - 1e-5 * t))
     assert grid.shape == (len(TEMPS), len(VBATS)) and np.all(idd == pytest.approx(1.5e-7))
     assert grid[TEMPS.index(70), 0] == pytest.approx(1.25 - 0.5e-3 - 7e-4)
-    check = np.array([[1.25 + 1e-3 * (vb - 3.0) - 1e-5 * t for t in model_grid.CHECK_TEMPS]
-                      for vb in model_grid.CHECK_VBATS])
+    check = np.array([[1.25 + 1e-3 * (vbat - 3.0) - 1e-5 * t for t in model_grid.CHECK_TEMPS]
+                      for vbat in model_grid.CHECK_VBATS])
     assert np.max(np.abs(model_grid.compare(grid, check))) < 1e-12
     # a 2 mV error at one point shows there with its sign, and nowhere else
     check[2, 1] += 2e-3
-    d = model_grid.compare(grid, check)
-    assert d[2, 1] == pytest.approx(-2e-3) and np.count_nonzero(np.abs(d) > 1e-9) == 1
+    difference = model_grid.compare(grid, check)
+    assert difference[2, 1] == pytest.approx(-2e-3) and np.count_nonzero(np.abs(difference) > 1e-9) == 1
 
 
 def test_grid_rejects_garbled():

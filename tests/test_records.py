@@ -1,5 +1,3 @@
-"""Tests of tools/records.py on small run folders made here, laid out as `signoff sim` leaves
-them (OUT/spec/BENCH/POINT with cells.spice, run.sp, run.log, the bench's data files)."""
 import csv
 import math
 import subprocess
@@ -37,13 +35,13 @@ def write(path, text):
 def row(out, label):
     """The cells of the table row whose first cell is `label`."""
     for line in out.splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if cells[0] == label:
             return cells
     raise AssertionError(f"no row {label!r} in\n{out}")
 
 
-# --- mismatch samples --------------------------------------------------------------------
+# mismatch samples
 
 VREF = [1.20, 1.22, 1.24, 1.26]          # mean 1.23, sigma (n - 1) sqrt(0.002 / 3)
 IDD = [150.0, 160.0, 170.0, 180.0]
@@ -66,63 +64,63 @@ def mismatch(tmp_path, vref=VREF, drop=None, cells=CELLS):
 def test_mismatch_known_answer(tmp_path):
     log, runs = mismatch(tmp_path)
     table = tmp_path / "mc.csv"
-    r = run("mc300", log, runs, "--samples", 4, "--csv", table)
-    assert r.returncode == 0, r.stdout + r.stderr
-    cells = row(r.stdout, "vref_v")
+    result = run("mc300", log, runs, "--samples", 4, "--csv", table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = row(result.stdout, "vref_v")
     sigma = math.sqrt(0.002 / 3)
     assert float(cells[2]) == pytest.approx(1.23, abs=1e-9)
     assert float(cells[3]) == pytest.approx(sigma, rel=1e-3)            # not /n, not 2x
     assert float(cells[4].rstrip("%")) == pytest.approx(100 * sigma / 1.23, rel=1e-3)
     assert (float(cells[5]), float(cells[6])) == (1.2, 1.26)            # min, then max
-    assert float(row(r.stdout, "idd_na")[2]) == pytest.approx(165.0)
-    assert "Failed samples: 0 of 4." in r.stdout
+    assert float(row(result.stdout, "idd_na")[2]) == pytest.approx(165.0)
+    assert "Failed samples: 0 of 4." in result.stdout
     samples = list(csv.DictReader(table.open()))
-    assert [s["sample"] for s in samples] == ["1", "2", "3", "4"]
-    assert [s["seed"] for s in samples] == ["1", "2", "3", "4"]
-    assert [float(s["vref_v"]) for s in samples] == VREF                # columns not swapped
-    assert [float(s["idd_na"]) for s in samples] == IDD
-    assert [float(s["i0_na"]) for s in samples] == I0
-    assert {s["status"] for s in samples} == {"ok"}
+    assert [sample["sample"] for sample in samples] == ["1", "2", "3", "4"]
+    assert [sample["seed"] for sample in samples] == ["1", "2", "3", "4"]
+    assert [float(sample["vref_v"]) for sample in samples] == VREF                # columns not swapped
+    assert [float(sample["idd_na"]) for sample in samples] == IDD
+    assert [float(sample["i0_na"]) for sample in samples] == I0
+    assert {sample["status"] for sample in samples} == {"ok"}
 
 
 def test_mismatch_doubled_sigma_is_seen(tmp_path):
     spread = [1.23 + 2 * (v - 1.23) for v in VREF]
     log, runs = mismatch(tmp_path, vref=spread)
-    r = run("mc300", log, runs, "--samples", 4)
-    assert float(row(r.stdout, "vref_v")[3]) == pytest.approx(2 * math.sqrt(0.002 / 3), rel=1e-3)
+    result = run("mc300", log, runs, "--samples", 4)
+    assert float(row(result.stdout, "vref_v")[3]) == pytest.approx(2 * math.sqrt(0.002 / 3), rel=1e-3)
 
 
 def test_mismatch_failed_sample_is_kept(tmp_path):
     log, runs = mismatch(tmp_path, drop=3)
     table = tmp_path / "mc.csv"
-    r = run("mc300", log, runs, "--samples", 4, "--csv", table)
-    assert r.returncode == 1
-    assert "Failed samples: 1 of 4." in r.stdout and "FAILED" in r.stdout
-    assert "sample 3 (seed 3)" in r.stdout
+    result = run("mc300", log, runs, "--samples", 4, "--csv", table)
+    assert result.returncode == 1
+    assert "Failed samples: 1 of 4." in result.stdout and "FAILED" in result.stdout
+    assert "sample 3 (seed 3)" in result.stdout
     samples = list(csv.DictReader(table.open()))
     assert len(samples) == 4 and samples[2]["status"].startswith("failed")
-    assert float(row(r.stdout, "vref_v")[2]) == pytest.approx((1.20 + 1.22 + 1.26) / 3, abs=1e-4)
+    assert float(row(result.stdout, "vref_v")[2]) == pytest.approx((1.20 + 1.22 + 1.26) / 3, abs=1e-4)
 
 
 def test_mismatch_missing_folder_and_schematic_core_fail(tmp_path):
     log, runs = mismatch(tmp_path)
     assert run("mc300", log, runs, "--samples", 5).returncode == 1      # sample 5 never ran
     log, runs = mismatch(tmp_path / "s", cells=SCHEMATIC_CELLS)
-    r = run("mc300", log, runs, "--samples", 4)
-    assert r.returncode == 1 and "not the extracted netlist" in r.stdout
+    result = run("mc300", log, runs, "--samples", 4)
+    assert result.returncode == 1 and "not the extracted netlist" in result.stdout
     log, runs = mismatch(tmp_path / "b", cells=CELLS.replace("* qr_buf", "* qr_buf, extracted"))
-    r = run("mc300", log, runs, "--samples", 4)
-    assert r.returncode == 1 and "qr_buf is not the one schematic netlist" in r.stdout
+    result = run("mc300", log, runs, "--samples", 4)
+    assert result.returncode == 1 and "qr_buf is not the one schematic netlist" in result.stdout
 
 
 def test_mismatch_garbled_value_fails(tmp_path):
     log, runs = mismatch(tmp_path)
     write(runs / "tt_sample_2" / "run.log", "i0_na = 10\nvref_v = 1.2x\nidd_na = 160\n")
-    r = run("mc300", log, runs, "--samples", 4)
-    assert r.returncode == 1 and "sample 2" in r.stdout
+    result = run("mc300", log, runs, "--samples", 4)
+    assert result.returncode == 1 and "sample 2" in result.stdout
 
 
-# --- noise -------------------------------------------------------------------------------
+# noise
 
 NOISE_LINE = ("noise tt: i0_na=10.444, vref_v=1.2512, onoise_10hz_nv=1000, "
               "onoise_1khz_nv=100, onoise_band_uv=20\n")
@@ -140,34 +138,34 @@ def noise_runs(tmp_path, line=NOISE_LINE, parts=PARTS, density=None):
     write(folder / "cells.spice", CELLS)
     # 1e-12 V^2/Hz at 10 Hz is 1000 nV/sqrt(Hz)
     density = density or [(1.0, 1e-10), (3.16, 1e-11), (10.0, 1e-12), (100.0, 4e-14)]
-    write(folder / "noise.txt", "".join(f" {f:.10e}  {d:.10e} \n" for f, d in density))
+    write(folder / "noise.txt", "".join(f" {frequency:.10e}  {power:.10e} \n" for frequency, power in density))
     write(folder / "noise_parts.txt", parts)
     return write(tmp_path / "noise.log", line), folder.parent
 
 
 def test_noise_known_answer(tmp_path):
-    r = run("noise", *noise_runs(tmp_path))
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert row(r.stdout, "output noise density at 10 Hz")[1] == "1000"
-    assert row(r.stdout, "10")[1] == "1000"                             # sqrt, in nV
-    assert row(r.stdout, "100")[1] == "200"
-    assert not any(ln.startswith("| 3.16 ") for ln in r.stdout.splitlines())   # decades only
-    pnp = row(r.stdout, "pnp_05v5_W3p40L3p40 in xcore")
+    result = run("noise", *noise_runs(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row(result.stdout, "output noise density at 10 Hz")[1] == "1000"
+    assert row(result.stdout, "10")[1] == "1000"                             # sqrt, in nV
+    assert row(result.stdout, "100")[1] == "200"
+    assert not any(line.startswith("| 3.16 ") for line in result.stdout.splitlines())   # decades only
+    pnp = row(result.stdout, "pnp_05v5_W3p40L3p40 in xcore")
     assert pnp[1] == "vss vss e1" and float(pnp[4]) == pytest.approx(75.0)
-    assert "pnp_05v5 devices together give 75.0 %" in r.stdout
-    assert "flicker (1/f) generators of all devices 72.5 %" in r.stdout
+    assert "pnp_05v5 devices together give 75.0 %" in result.stdout
+    assert "flicker (1/f) generators of all devices 72.5 %" in result.stdout
 
 
 def test_noise_negative_generator_fails(tmp_path):
     parts = PARTS.replace(".id = 1.0000000000e-08", ".id = -1.0000000000e-10")
-    r = run("noise", *noise_runs(tmp_path, parts=parts))
-    assert r.returncode == 1 and "negative or not finite" in r.stdout
+    result = run("noise", *noise_runs(tmp_path, parts=parts))
+    assert result.returncode == 1 and "negative or not finite" in result.stdout
 
 
 def test_noise_without_figures_fails(tmp_path):
     line = "noise tt: i0_na=1.2, vref_v=0.3\n"
-    r = run("noise", *noise_runs(tmp_path, line=line))
-    assert r.returncode == 1 and "no onoise_10hz_nv" in r.stdout
+    result = run("noise", *noise_runs(tmp_path, line=line))
+    assert result.returncode == 1 and "no onoise_10hz_nv" in result.stdout
 
 
 @pytest.mark.parametrize("line", [
@@ -176,8 +174,8 @@ def test_noise_without_figures_fails(tmp_path):
     "something else entirely\n",
 ], ids=["garbled_line", "not_a_number", "no_result"])
 def test_noise_garbled_log_fails(tmp_path, line):
-    r = run("noise", *noise_runs(tmp_path, line=line))
-    assert r.returncode == 2 and "records: error" in r.stderr
+    result = run("noise", *noise_runs(tmp_path, line=line))
+    assert result.returncode == 2 and "records: error" in result.stderr
 
 
 def test_noise_missing_inputs_fail(tmp_path):
@@ -189,7 +187,7 @@ def test_noise_missing_inputs_fail(tmp_path):
     assert run("noise", log, runs).returncode == 2
 
 
-# --- psrr --------------------------------------------------------------------------------
+# psrr
 
 PSRR_LINE = ("psrr_sweep tt: i0_na=10.444, vref_v=1.2512, g10=-58.1, g100=-59.7, g1k=-39.8, "
              "g10k=-30.3, psrr_10hz_db=58.1, psrr_100hz_db=59.7, psrr_1khz_db=39.8, "
@@ -202,16 +200,16 @@ def test_psrr_curve_and_figures(tmp_path):
     write(folder / "psrr_sweep.txt", " 1.0e-01  5.81e+01 \n 1.0e+02  5.97e+01 \n 1.0e+04  3.03e+01 \n")
     log = write(tmp_path / "p.log", PSRR_LINE)
     curve = tmp_path / "psrr.csv"
-    r = run("psrr", log, folder.parent, "--csv", curve)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert row(r.stdout, "PSRR at 100 Hz")[1] == "59.7"
-    assert "30.3 dB at 1e+04 Hz" in r.stdout
+    result = run("psrr", log, folder.parent, "--csv", curve)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row(result.stdout, "PSRR at 100 Hz")[1] == "59.7"
+    assert "30.3 dB at 1e+04 Hz" in result.stdout
     rows = list(csv.reader(curve.open()))
     assert rows[0] == ["freq_hz", "psrr_db"]
     assert rows[1:] == [["0.1", "58.1"], ["100", "59.7"], ["10000", "30.3"]]   # not swapped
 
 
-# --- supply ramps ------------------------------------------------------------------------
+# supply ramps
 
 def ramp_runs(tmp_path, settle, note=None, cells=CELLS):
     lines = []
@@ -232,10 +230,10 @@ SETTLE = {("0.0001", "3.0"): 0.58618, ("0.001", "3.0"): 1.5, ("0.1", "3.0"): 68.
 
 
 def test_ramps_from_start_and_end(tmp_path):
-    r = run("ramps", *ramp_runs(tmp_path, SETTLE))
-    assert r.returncode == 0, r.stdout + r.stderr
-    lines = {tuple(c.strip() for c in ln.strip("|").split("|")[:2]): ln
-             for ln in r.stdout.splitlines() if ln.startswith("| 3.0")}
+    result = run("ramps", *ramp_runs(tmp_path, SETTLE))
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = {tuple(cell.strip() for cell in line.strip("|").split("|")[:2]): line
+             for line in result.stdout.splitlines() if line.startswith("| 3.0")}
     assert "| 0.5862 | 0.4862 | 1.9 at 0.2 ms |" in lines[("3.0", "0.1")]
     assert "| 1.5 | 0.5 |" in lines[("3.0", "1")]
     assert ("| 68 | 0 (within 1 % from 32 ms before the ramp's end, at VBAT = 2.04 V) |"
@@ -243,10 +241,10 @@ def test_ramps_from_start_and_end(tmp_path):
 
 
 def test_ramps_unsettled_or_missing_fail(tmp_path):
-    r = run("ramps", *ramp_runs(tmp_path, SETTLE, note=("0.1", "3.0")))
-    assert r.returncode == 1 and "not settled" in r.stdout
+    result = run("ramps", *ramp_runs(tmp_path, SETTLE, note=("0.1", "3.0")))
+    assert result.returncode == 1 and "not settled" in result.stdout
     fewer = {k: v for k, v in SETTLE.items() if k[0] != "0.001"}
-    r = run("ramps", *ramp_runs(tmp_path / "b", fewer))
-    assert r.returncode == 1 and "no run for 1 ms at 3.0 V" in r.stdout
-    r = run("ramps", *ramp_runs(tmp_path / "c", SETTLE, cells=SCHEMATIC_CELLS))
-    assert r.returncode == 1 and "not the extracted netlist" in r.stdout
+    result = run("ramps", *ramp_runs(tmp_path / "b", fewer))
+    assert result.returncode == 1 and "no run for 1 ms at 3.0 V" in result.stdout
+    result = run("ramps", *ramp_runs(tmp_path / "c", SETTLE, cells=SCHEMATIC_CELLS))
+    assert result.returncode == 1 and "not the extracted netlist" in result.stdout

@@ -22,19 +22,19 @@ STARTUP = ["--name", "t_settle_ms", "--band", "0.01", "--final", "5e-3", "6e-3",
 def wrdata(path, t, *vectors, singlescale=False):
     """Write the vectors as `wrdata` does: `t v1 t v2 ...`, or `t v1 v2` with wr_singlescale."""
     with open(path, "w") as f:
-        for i, ti in enumerate(t):
-            cols = [ti] + [v[i] for v in vectors] if singlescale else \
-                   [x for v in vectors for x in (ti, v[i])]
-            f.write("".join(f" {x:.8e} " for x in cols).rstrip() + " \n")
+        for i, time in enumerate(t):
+            columns = [time] + [v[i] for v in vectors] if singlescale else \
+                   [x for v in vectors for x in (time, v[i])]
+            f.write("".join(f" {x:.8e} " for x in columns).rstrip() + " \n")
     return path
 
 
 def pwl(points_ms, n=6001):
     """A piecewise-linear waveform through (t in ms, v) corners, sampled on n even points
     plus the corners themselves (linear interpolation between samples is then exact)."""
-    tc = np.array([p[0] for p in points_ms]) * 1e-3
-    t = np.unique(np.round(np.concatenate((np.linspace(tc[0], tc[-1], n), tc)), 12))
-    return t, np.interp(t, tc, [p[1] for p in points_ms])
+    corners = np.array([point[0] for point in points_ms]) * 1e-3
+    t = np.unique(np.round(np.concatenate((np.linspace(corners[0], corners[-1], n), corners)), 12))
+    return t, np.interp(t, corners, [point[1] for point in points_ms])
 
 
 def run(*args):
@@ -42,13 +42,13 @@ def run(*args):
                           cwd=REPO, capture_output=True, text=True)
 
 
-def figure(r, name="t_settle_ms"):
+def figure(result, name="t_settle_ms"):
     """The figure of a successful run, and its note line (or None)."""
-    assert r.returncode == 0, r.stderr
-    lines = r.stdout.splitlines()
-    assert FIGURE.match(lines[0]) and lines[0].startswith(name + " = "), r.stdout
-    notes = [ln for ln in lines[1:] if ln.startswith("note:")]
-    assert len(lines) == 1 + len(notes) and len(notes) <= 1, r.stdout
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert FIGURE.match(lines[0]) and lines[0].startswith(name + " = "), result.stdout
+    notes = [line for line in lines[1:] if line.startswith("note:")]
+    assert len(lines) == 1 + len(notes) and len(notes) <= 1, result.stdout
     return float(lines[0].split(" = ")[1]), (notes[0] if notes else None)
 
 
@@ -57,7 +57,7 @@ def step(t, delay, tau, vfinal=1.2):
     return np.where(t < delay, 0.0, vfinal * (1 - np.exp(-(t - delay) / tau)))
 
 
-# --- the known signal -------------------------------------------------------------------
+# the known signal
 
 DELAY, TAU = 0.3e-3, 0.25e-3
 T_STEP = (DELAY + TAU * math.log(100)) * 1e3      # 1 % last exit: 1.451293 ms
@@ -65,10 +65,10 @@ T_STEP = (DELAY + TAU * math.log(100)) * 1e3      # 1 % last exit: 1.451293 ms
 
 def test_first_order_step_even(tmp_path):
     t = np.linspace(0, 6e-3, 12001)                # 0.5 us steps
-    val, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU)), *STARTUP))
+    value, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU)), *STARTUP))
     assert note is None
     # 0.5 us of sampling and 6 printed digits; a wrong edge (2 %) or tau*ln(50) is 0.17 ms off
-    assert val == pytest.approx(T_STEP, abs=2e-4)
+    assert value == pytest.approx(T_STEP, abs=2e-4)
 
 
 def test_first_order_step_uneven(tmp_path):
@@ -77,9 +77,9 @@ def test_first_order_step_uneven(tmp_path):
     t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.05e-6, 2e-6, 6000))))
     t = t[t < 6e-3]
     t = np.append(t, 6e-3)
-    val, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU)), *STARTUP))
+    value, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU)), *STARTUP))
     assert note is None
-    assert val == pytest.approx(T_STEP, abs=5e-4)
+    assert value == pytest.approx(T_STEP, abs=5e-4)
 
 
 def test_final_is_time_weighted():
@@ -94,7 +94,7 @@ def test_final_is_time_weighted():
     assert spread == pytest.approx(0.5)
 
 
-# --- overshoot and ringing: which side, which excursion ---------------------------------
+# overshoot and ringing: which side, which excursion
 # Final 1.2 V, band 1.188..1.212 V. Corners in (ms, V); expected crossings worked out below.
 
 @pytest.mark.parametrize("corners, expect", [
@@ -107,9 +107,9 @@ def test_final_is_time_weighted():
 ], ids=["upper_last", "lower_last"])
 def test_ringing_side(tmp_path, corners, expect):
     t, v = pwl(corners)
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
     assert note is None
-    assert val == pytest.approx(expect, abs=1e-5)
+    assert value == pytest.approx(expect, abs=1e-5)
 
 
 def test_ringing_smooth(tmp_path):
@@ -118,46 +118,46 @@ def test_ringing_smooth(tmp_path):
     t = np.linspace(0, 6e-3, 60001)
     v = 1.2 - 0.3 * np.exp(-t / 0.4e-3) * np.cos(2 * np.pi * t / 0.5e-3)
     k = np.flatnonzero(np.abs(v - 1.2) > 0.012)[-1]
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
     assert note is None
-    assert t[k] * 1e3 <= val <= t[k + 1] * 1e3 + 1e-5
+    assert t[k] * 1e3 <= value <= t[k + 1] * 1e3 + 1e-5
     # the envelope 0.3 exp(-t/tau) reaches 12 mV at tau ln 25 = 1.2876 ms: the last exit is
     # on the half period before that
-    assert 1.2876 - 0.25 < val < 1.2876
+    assert 1.2876 - 0.25 < value < 1.2876
 
 
 def test_enters_and_leaves_twice(tmp_path):
     """In the band at 1..1.5 ms, out to 1.3 V at 2 ms, back in at 2.88 ms: the later exit counts."""
     t, v = pwl([(0, 0), (1, 1.2), (1.5, 1.2), (2, 1.3), (3, 1.2), (6, 1.2)])
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
     assert note is None
-    assert val == pytest.approx(2.88, abs=1e-5)
+    assert value == pytest.approx(2.88, abs=1e-5)
 
 
 def test_never_leaves_band(tmp_path):
     t = np.linspace(0, 6e-3, 601)
-    val, note = figure(run(wrdata(tmp_path / "w", t, np.full_like(t, 1.2)), *STARTUP))
-    assert (val, note) == (0.0, None)
+    value, note = figure(run(wrdata(tmp_path / "w", t, np.full_like(t, 1.2)), *STARTUP))
+    assert (value, note) == (0.0, None)
 
 
 def test_from(tmp_path):
     """--from T: the band is checked from T on, the value at T interpolated."""
     t = np.linspace(0, 6e-3, 12001)
-    f = wrdata(tmp_path / "w", t, step(t, DELAY, TAU))
-    val, _ = figure(run(f, *STARTUP, "--from", "1e-3"))           # still outside at 1 ms
-    assert val == pytest.approx(T_STEP, abs=2e-4)
-    val, _ = figure(run(f, *STARTUP, "--from", "2e-3"))           # inside from 2 ms on
-    assert val == 0.0
+    path = wrdata(tmp_path / "w", t, step(t, DELAY, TAU))
+    value, _ = figure(run(path, *STARTUP, "--from", "1e-3"))           # still outside at 1 ms
+    assert value == pytest.approx(T_STEP, abs=2e-4)
+    value, _ = figure(run(path, *STARTUP, "--from", "2e-3"))           # inside from 2 ms on
+    assert value == 0.0
 
 
-# --- no settled final: the stop time is the figure ---------------------------------------
+# no settled final: the stop time is the figure
 
 def test_still_slewing(tmp_path):
     """VREF slewing at 0.2 V/ms to the end: final 1.1 V looks in range for a looser range, but
     the final window spans 0.2 V; the stop time 6 ms is printed."""
     t = np.linspace(0, 6e-3, 601)
-    val, note = figure(run(wrdata(tmp_path / "w", t, 200 * t), *STARTUP[:-2], "1.0", "1.28"))
-    assert val == pytest.approx(6.0)
+    value, note = figure(run(wrdata(tmp_path / "w", t, 200 * t), *STARTUP[:-2], "1.0", "1.28"))
+    assert value == pytest.approx(6.0)
     assert "not settled" in note
 
 
@@ -166,10 +166,10 @@ def test_short_run_ends_slewing(tmp_path):
     2 ms), final window at its own end: a final taken as v(2 ms) would pass at 1.99 ms."""
     t = np.linspace(0, 2e-3, 201)
     v = np.maximum(2000 * (t - 1.4e-3), 0.0)
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), "--name", "t_settle_ms", "--band",
-                           "0.01", "--final", "1e-3", "2e-3", "--settled-abs", "1e-3",
-                           "--range", "1.12", "1.28"))
-    assert val == pytest.approx(2.0)
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), "--name", "t_settle_ms", "--band",
+                             "0.01", "--final", "1e-3", "2e-3", "--settled-abs", "1e-3",
+                             "--range", "1.12", "1.28"))
+    assert value == pytest.approx(2.0)
     assert "not settled" in note
 
 
@@ -178,16 +178,16 @@ def test_outside_band_at_last_sample(tmp_path):
     t, v = pwl([(0, 0), (1, 1.2), (5.5, 1.2), (6, 1.25)])
     args = STARTUP.copy()
     args[args.index("--final") + 1: args.index("--final") + 3] = ["4e-3", "5e-3"]
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), *args))
-    assert val == pytest.approx(6.0)
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), *args))
+    assert value == pytest.approx(6.0)
     assert "outside the band at the last sample" in note
 
 
 @pytest.mark.parametrize("level", [1.05, 1.35, 0.0], ids=["low", "high", "dead_output"])
 def test_final_out_of_range(tmp_path, level):
     t = np.linspace(0, 6e-3, 12001)
-    val, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU, level)), *STARTUP))
-    assert val == pytest.approx(6.0)
+    value, note = figure(run(wrdata(tmp_path / "w", t, step(t, DELAY, TAU, level)), *STARTUP))
+    assert value == pytest.approx(6.0)
     assert "outside 1.12..1.28" in note
 
 
@@ -195,8 +195,8 @@ def test_final_not_settled(tmp_path):
     """A 2 mV peak-to-peak ripple left at 5..6 ms (limit 1 mV): stop time, not the exit time."""
     t = np.linspace(0, 6e-3, 12001)
     v = step(t, DELAY, TAU) + 1e-3 * np.sin(2 * np.pi * t / 0.2e-3)
-    val, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
-    assert val == pytest.approx(6.0)
+    value, note = figure(run(wrdata(tmp_path / "w", t, v), *STARTUP))
+    assert value == pytest.approx(6.0)
     assert "not settled" in note and "outside" not in note
 
 
@@ -205,25 +205,25 @@ def test_igen_start_current(tmp_path):
     settled within 1 % of final, 10 nA nominal +-50 %; the 5 % exit is tau ln 20 after the delay.
     A negative value in exponent form needs the `--scale=-1e9` spelling (argparse)."""
     t = np.linspace(0, 6e-3, 12001)
-    i = -step(t, DELAY, TAU, 10e-9)
+    current = -step(t, DELAY, TAU, 10e-9)
     args = ["--name", "t_start_ms", "--band", "0.05", "--final", "5e-3", "6e-3",
             "--settled-rel", "0.01", "--range", "5", "15", "--scale=-1e9"]
-    val, note = figure(run(wrdata(tmp_path / "w", t, i), *args), "t_start_ms")
+    value, note = figure(run(wrdata(tmp_path / "w", t, current), *args), "t_start_ms")
     assert note is None
-    assert val == pytest.approx((DELAY + TAU * math.log(20)) * 1e3, abs=2e-4)
+    assert value == pytest.approx((DELAY + TAU * math.log(20)) * 1e3, abs=2e-4)
 
 
 @pytest.mark.parametrize("singlescale, column", [(False, 3), (True, 2)])
 def test_second_vector(tmp_path, singlescale, column):
     """`wrdata f v(a) v(b)` (pairs `t a t b`) and the wr_singlescale layout (`t a b`)."""
     t = np.linspace(0, 6e-3, 12001)
-    f = wrdata(tmp_path / "w", t, np.zeros_like(t), step(t, DELAY, TAU), singlescale=singlescale)
-    val, note = figure(run(f, *STARTUP, "--column", column))
+    path = wrdata(tmp_path / "w", t, np.zeros_like(t), step(t, DELAY, TAU), singlescale=singlescale)
+    value, note = figure(run(path, *STARTUP, "--column", column))
     assert note is None
-    assert val == pytest.approx(T_STEP, abs=2e-4)
+    assert value == pytest.approx(T_STEP, abs=2e-4)
 
 
-# --- faulty input: non-zero exit, a message, no figure -----------------------------------
+# faulty input: non-zero exit, a message, no figure
 
 GOOD = " 0.00000000e+00  0.00000000e+00 \n 3.00000000e-03  1.20000000e+00 \n" \
        " 5.50000000e-03  1.20000000e+00 \n 6.00000000e-03  1.20000000e+00 \n"
@@ -247,17 +247,17 @@ BAD_FILES = {
 }
 
 
-def assert_refused(r):
-    assert r.returncode != 0
-    assert r.stdout == "", r.stdout
-    assert r.stderr.strip() and "Traceback" not in r.stderr, r.stderr
+def assert_refused(result):
+    assert result.returncode != 0
+    assert result.stdout == "", result.stdout
+    assert result.stderr.strip() and "Traceback" not in result.stderr, result.stderr
 
 
 @pytest.mark.parametrize("name", BAD_FILES)
 def test_bad_file(tmp_path, name):
-    f = tmp_path / "w"
-    f.write_text(BAD_FILES[name])
-    assert_refused(run(f, *STARTUP))
+    path = tmp_path / "w"
+    path.write_text(BAD_FILES[name])
+    assert_refused(run(path, *STARTUP))
 
 
 def test_missing_file(tmp_path):
@@ -266,10 +266,10 @@ def test_missing_file(tmp_path):
 
 def test_good_file_passes(tmp_path):
     """The base of the BAD_FILES cases is itself accepted (the faults are the edits)."""
-    f = tmp_path / "w"
-    f.write_text(GOOD)
-    val, note = figure(run(f, *STARTUP))
-    assert note is None and 0 < val < 3
+    path = tmp_path / "w"
+    path.write_text(GOOD)
+    value, note = figure(run(path, *STARTUP))
+    assert note is None and 0 < value < 3
 
 
 @pytest.mark.parametrize("change", [
@@ -281,38 +281,38 @@ def test_good_file_passes(tmp_path):
 ], ids=lambda c: "_".join(c))
 def test_bad_option(tmp_path, change):
     t = np.linspace(0, 6e-3, 601)
-    f = wrdata(tmp_path / "w", t, np.full_like(t, 1.2), np.full_like(t, 1.2))
+    path = wrdata(tmp_path / "w", t, np.full_like(t, 1.2), np.full_like(t, 1.2))
     args = STARTUP.copy()
     if change[0] in args:
         i = args.index(change[0])
         args[i + 1: i + len(change)] = change[1:]
     else:
         args += change
-    assert_refused(run(f, *args))
+    assert_refused(run(path, *args))
 
 
 @pytest.mark.parametrize("drop", ["--name", "--band", "--final", "--settled-abs", "--range"])
 def test_missing_option(tmp_path, drop):
     t = np.linspace(0, 6e-3, 601)
-    f = wrdata(tmp_path / "w", t, np.full_like(t, 1.2))
+    path = wrdata(tmp_path / "w", t, np.full_like(t, 1.2))
     args = STARTUP.copy()
     i = args.index(drop)
     del args[i: i + (3 if drop in ("--final", "--range") else 2)]
-    assert_refused(run(f, *args))
+    assert_refused(run(path, *args))
 
 
-# --- peak over the final --------------------------------------------------------------
+# peak over the final
 
 PEAK = STARTUP + ["--peak", "peak_pct"]
 
 
-def figures(r):
+def figures(result):
     """Every NAME = value line of a successful run, and its notes."""
-    assert r.returncode == 0, r.stderr
-    lines = r.stdout.splitlines()
-    values = dict(ln.split(" = ") for ln in lines if FIGURE.match(ln))
-    notes = [ln for ln in lines if ln.startswith("note:")]
-    assert len(values) + len(notes) == len(lines), r.stdout
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    values = dict(line.split(" = ") for line in lines if FIGURE.match(line))
+    notes = [line for line in lines if line.startswith("note:")]
+    assert len(values) + len(notes) == len(lines), result.stdout
     return {k: float(v) for k, v in values.items()}, notes
 
 
@@ -383,12 +383,12 @@ def test_dead_output_has_no_peak(tmp_path):
 def test_peak_garbled_file(tmp_path):
     path = tmp_path / "w"
     path.write_text(" 0.0 0.0\n 1.0e-3 1.3\n 2.0e-3 abc\n 6.0e-3 1.25\n")
-    r = run(path, *PEAK)
-    assert r.returncode == 2 and r.stdout == ""
+    result = run(path, *PEAK)
+    assert result.returncode == 2 and result.stdout == ""
 
 
 @pytest.mark.parametrize("peak", ["t_settle_ms", "9peak", "peak pct"])
 def test_bad_peak_name(tmp_path, peak):
     t, v = pwl([(0, 0), (6, 1.25)])
-    r = run(wrdata(tmp_path / "w", t, v), *STARTUP, "--peak", peak)
-    assert r.returncode == 2 and r.stdout == ""
+    result = run(wrdata(tmp_path / "w", t, v), *STARTUP, "--peak", peak)
+    assert result.returncode == 2 and result.stdout == ""

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""The model's VREF over the supply and temperature grid, checked against the whole reference
-at a few points.
-
-    python3 tools/model_grid.py RUN_DIR CSV
-
-RUN_DIR is the model bench's run folder of `signoff sim signoff/quotaref.toml model --corner tt`
-(it holds the fitted card, the compiled model and signoff's netlists).
-"""
 import argparse
 import subprocess
 import sys
@@ -28,21 +20,21 @@ CHECK_TEMPS = (0, 35, 70)
 
 def grid_values(text):
     """VREF (temperatures, supplies) and supply current from grid.txt."""
-    a = read_table(text, 3, len(GRID_TEMPS) * len(GRID_VBATS))
-    if not np.allclose(a[:, 0], np.tile(GRID_VBATS, len(GRID_TEMPS)), atol=1e-6):
+    table = read_table(text, 3, len(GRID_TEMPS) * len(GRID_VBATS))
+    if not np.allclose(table[:, 0], np.tile(GRID_VBATS, len(GRID_TEMPS)), atol=1e-6):
         raise RuntimeError("grid.txt: supply points differ from those expected")
     shape = (len(GRID_TEMPS), len(GRID_VBATS))
-    return a[:, 1].reshape(shape), -a[:, 2].reshape(shape)
+    return table[:, 1].reshape(shape), -table[:, 2].reshape(shape)
 
 
 def check_values(text):
     """VREF of the transistors (supplies, temperatures) from grid_check.txt; the generator must run."""
-    a = read_table(text, 4, len(CHECK_VBATS) * len(CHECK_TEMPS))
-    if not np.allclose(a[:, 0], np.tile(CHECK_TEMPS, len(CHECK_VBATS)), atol=1e-6):
+    table = read_table(text, 4, len(CHECK_VBATS) * len(CHECK_TEMPS))
+    if not np.allclose(table[:, 0], np.tile(CHECK_TEMPS, len(CHECK_VBATS)), atol=1e-6):
         raise RuntimeError("grid_check.txt: temperature points differ from those expected")
-    if np.any(a[:, 3] < 5e-9):
+    if np.any(table[:, 3] < 5e-9):
         raise RuntimeError("grid_check.txt: the generator is below 5 nA at some point")
-    return a[:, 1].reshape(len(CHECK_VBATS), len(CHECK_TEMPS))
+    return table[:, 1].reshape(len(CHECK_VBATS), len(CHECK_TEMPS))
 
 
 def compare(grid, check):
@@ -51,8 +43,8 @@ def compare(grid, check):
     if grid.shape != (len(GRID_TEMPS), len(GRID_VBATS)) or check.shape != (len(CHECK_VBATS), len(CHECK_TEMPS)):
         raise ValueError("grid or check values have the wrong shape")
     diff = np.empty(check.shape)
-    for i, vb in enumerate(CHECK_VBATS):
-        j = int(np.flatnonzero(np.isclose(GRID_VBATS, vb))[0])
+    for i, vbat in enumerate(CHECK_VBATS):
+        j = int(np.flatnonzero(np.isclose(GRID_VBATS, vbat))[0])
         for k, t in enumerate(CHECK_TEMPS):
             diff[i, k] = grid[GRID_TEMPS.index(t), j] - check[i, k]
     return diff
@@ -66,37 +58,40 @@ def run(work, name):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("run_dir", type=Path)
-    ap.add_argument("csv", type=Path)
-    a = ap.parse_args()
-    work = a.run_dir.resolve()
-    for f in ("model_card.inc", "qr_model.osdi", "header.spice", "cells.spice"):
-        if not (work / f).is_file():
-            raise RuntimeError(f"{work / f} is missing: run the model bench first")
-    for f in ("grid.txt", "grid_check.txt"):
-        (work / f).unlink(missing_ok=True)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run_dir", type=Path,
+                        help="run folder of `signoff sim signoff/quotaref.toml model --corner tt` "
+                        "(the fitted card, the compiled model and signoff's netlists)")
+    parser.add_argument("csv", type=Path, help="the model's VREF over the grid, written here")
+    args = parser.parse_args()
+    work = args.run_dir.resolve()
+    for name in ("model_card.inc", "qr_model.osdi", "header.spice", "cells.spice"):
+        if not (work / name).is_file():
+            raise RuntimeError(f"{work / name} is missing: run the model bench first")
+    for name in ("grid.txt", "grid_check.txt"):
+        (work / name).unlink(missing_ok=True)
     grid, idd = grid_values(run(work, "grid"))
     check = check_values(run(work, "grid_check"))
     diff = compare(grid, check)
 
-    with open(a.csv, "w") as f:
-        f.write("temp_c," + ",".join(f"vref_{v:.2f}v" for v in GRID_VBATS) + "\n")
+    with open(args.csv, "w") as handle:
+        handle.write("temp_c," + ",".join(f"vref_{v:.2f}v" for v in GRID_VBATS) + "\n")
         for t, row in zip(GRID_TEMPS, grid):
-            f.write(f"{t}," + ",".join(f"{x:.6f}" for x in row) + "\n")
+            handle.write(f"{t}," + ",".join(f"{x:.6f}" for x in row) + "\n")
 
-    cols = [0, 10, 22]   # 2.5, 3.0 and 3.6 V
+    columns = [0, 10, 22]   # 2.5, 3.0 and 3.6 V
     lines = ["VREF of the model over the grid (V), tt; columns 2.5, 3.0 and 3.6 V (all 23 supplies in the CSV)", "",
              "| T (C) | 2.5 V | 3.0 V | 3.6 V | IDD at 3.0 V (nA) |", "|---|---|---|---|---|"]
-    for t, row, irow in zip(GRID_TEMPS, grid, idd):
-        lines.append(f"| {t} | " + " | ".join(f"{row[c]:.5f}" for c in cols) + f" | {irow[10] * 1e9:.1f} |")
+    for t, row, idd_row in zip(GRID_TEMPS, grid, idd):
+        lines.append(f"| {t} | " + " | ".join(f"{row[column]:.5f}" for column in columns)
+                     + f" | {idd_row[10] * 1e9:.1f} |")
     span = grid.max() - grid.min()
     lines += ["", f"Over the whole grid VREF spans {span * 1e3:.2f} mV ({grid.min():.5f} to {grid.max():.5f} V).",
               "", "Model minus transistors (extracted core, schematic buffer) at the check points (mV):", "",
               "| VBAT (V) | " + " | ".join(f"{t} C" for t in CHECK_TEMPS) + " |",
               "|---|" + "---|" * len(CHECK_TEMPS)]
-    for vb, row in zip(CHECK_VBATS, diff):
-        lines.append(f"| {vb} | " + " | ".join(f"{x * 1e3:+.3f}" for x in row) + " |")
+    for vbat, row in zip(CHECK_VBATS, diff):
+        lines.append(f"| {vbat} | " + " | ".join(f"{x * 1e3:+.3f}" for x in row) + " |")
     lines += ["", f"largest difference: {np.max(np.abs(diff)) * 1e3:.3f} mV"]
     print("\n".join(lines))
 

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Plots the main curves of quotaref from the runs that signoff sim leaves in build/ and the
-records in doc/runs/ (`make plots`). The PNG files in doc/plots/ are generated
-by it. A missing run folder or data file stops the script with an error.
-"""
 import csv
 import os
 import sys
@@ -23,12 +19,13 @@ def load(path, column=1, delimiter=None, skip=0):
     if not os.path.isfile(path):
         sys.exit(f"plot_curves: {path} is missing: run `make plots` (it runs the benches first)")
     try:
-        d = np.loadtxt(path, delimiter=delimiter, skiprows=skip)
+        data = np.loadtxt(path, delimiter=delimiter, skiprows=skip)
     except ValueError as e:
         sys.exit(f"plot_curves: {path} is not a table of numbers: {e}")
-    if d.ndim != 2 or d.shape[0] < 2 or d.shape[1] <= column or not np.all(np.isfinite(d[:, column])):
+    if (data.ndim != 2 or data.shape[0] < 2 or data.shape[1] <= column
+            or not np.all(np.isfinite(data[:, column]))):
         sys.exit(f"plot_curves: {path} holds no curve")
-    return d[:, 0], d[:, column]
+    return data[:, 0], data[:, column]
 
 
 def samples(path):
@@ -38,19 +35,19 @@ def samples(path):
     with open(path) as f:
         rows = list(csv.DictReader(f))
     try:
-        v = np.array([float(r["vref_v"]) for r in rows if r["status"] == "ok"])
+        values = np.array([float(row["vref_v"]) for row in rows if row["status"] == "ok"])
     except (KeyError, ValueError) as e:
         sys.exit(f"plot_curves: {path} is garbled: {e}")
-    if v.size < 30 or not np.all(np.isfinite(v)):
+    if values.size < 30 or not np.all(np.isfinite(values)):
         sys.exit(f"plot_curves: {path} holds fewer than 30 good samples")
-    return v, len(rows)
+    return values, len(rows)
 
 
 def corner_curves(ax, bench):
     """VREF in mV at the five corners from BENCH.txt of the bench's run folders."""
-    for c in CORNERS:
-        x, v = load(os.path.join(RUNS, f"quotaref.sim.{bench}", "spec", bench, c, f"{bench}.txt"))
-        ax.plot(x, v * 1e3, label=c)
+    for corner in CORNERS:
+        x, v = load(os.path.join(RUNS, f"quotaref.sim.{bench}", "spec", bench, corner, f"{bench}.txt"))
+        ax.plot(x, v * 1e3, label=corner)
 
 
 def save(fig, ax, xlabel, ylabel, title, name):
@@ -72,10 +69,11 @@ def main():
          "quotaref: VREF against temperature (tc bench, extracted core)", "vref_vs_temp.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for c in ("tt", "ss_cold"):
+    for corner in ("tt", "ss_cold"):
         for vdd in ("2.5", "3.6"):
-            t, v = load(os.path.join(RUNS, "quotaref.sim.startup", "spec", "startup", f"{c}_vdd_{vdd}", "startup.txt"))
-            ax.plot(t * 1e3, v, label=f"{c}, {vdd} V")
+            t, v = load(os.path.join(RUNS, "quotaref.sim.startup", "spec", "startup", f"{corner}_vdd_{vdd}",
+                                     "startup.txt"))
+            ax.plot(t * 1e3, v, label=f"{corner}, {vdd} V")
     ax.axvline(2.0, color="k", lw=0.8, ls="--")
     save(fig, ax, "time (ms)", "VREF (V)",
          "quotaref: start-up from a 10 us ramp into 20 pF (startup bench)", "startup.png")
@@ -86,23 +84,23 @@ def main():
          "quotaref: VREF against the supply (line bench, extracted core)", "line.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    f, psrr = load(os.path.join(DOC_RUNS, "psrr_sweep.csv"), delimiter=",", skip=1)
-    ax.semilogx(f, psrr, label="tt, 3.0 V, 27 C, 20 pF")
+    frequency, psrr = load(os.path.join(DOC_RUNS, "psrr_sweep.csv"), delimiter=",", skip=1)
+    ax.semilogx(frequency, psrr, label="tt, 3.0 V, 27 C, 20 pF")
     ax.axhline(35.0, color="k", lw=0.8, ls="--")
     save(fig, ax, "frequency (Hz)", "PSRR (dB)",
          "quotaref: PSRR against frequency (psrr_sweep record, extracted core)", "psrr.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    v, n = samples(os.path.join(DOC_RUNS, "mc300_vref.csv"))
-    ax.hist(v * 1e3, bins=30, label=f"{v.size} of {n} samples, sigma {np.std(v, ddof=1) * 1e3:.2f} mV")
+    v, count = samples(os.path.join(DOC_RUNS, "mc300_vref.csv"))
+    ax.hist(v * 1e3, bins=30, label=f"{v.size} of {count} samples, sigma {np.std(v, ddof=1) * 1e3:.2f} mV")
     save(fig, ax, "VREF (mV)", "samples",
          "quotaref: mismatch at tt, 3.0 V, 27 C (mc300 record, extracted core)", "mc300_hist.png")
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     model_run = os.path.join(RUNS, "quotaref.sim.model", "spec", "model", "tt")
     t, whole = load(os.path.join(model_run, "whole_temp.txt"))
-    tm, model = load(os.path.join(model_run, "model_temp.txt"))
-    if not np.allclose(t, tm):
+    t_model, model = load(os.path.join(model_run, "model_temp.txt"))
+    if not np.allclose(t, t_model):
         sys.exit("plot_curves: the model and the whole reference were not run at the same temperatures")
     ax.plot(t, whole * 1e3, label="transistors (extracted core)")
     ax.plot(t, model * 1e3, "--", label="qr_model.va")

@@ -1,5 +1,3 @@
-"""Render a GDS cell to PNG with the kit's KLayout layer colours."""
-
 import argparse
 import os
 import sys
@@ -9,7 +7,8 @@ import klayout.lay as lay
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Render a GDS cell to PNG with the kit's KLayout layer colours.")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default=None, help="top cell (default: the file's top)")
@@ -18,18 +17,18 @@ def main():
     args = parser.parse_args()
 
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    props = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    properties = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     if not os.path.isfile(args.gds):
         sys.exit(f"no layout at {args.gds}")
-    if not os.path.isfile(props):
-        sys.exit(f"no layer properties at {props}")
+    if not os.path.isfile(properties):
+        sys.exit(f"no layer properties at {properties}")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     index = view.load_layout(args.gds, True)
-    view.load_layer_props(props)
+    view.load_layer_props(properties)
     layout = view.cellview(index).layout()
     if args.cell is not None:
         cell = layout.cell(args.cell)

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""A long record and the command that made it, failures too, into doc/runs/NAME.txt.
-
-The summary runs after `signoff sim` whatever its status, because a failed run is recorded
-too; it reads the output from build/records/NAME.log, and its status is the record's.
-"""
 import datetime
 import shlex
 import shutil
@@ -49,6 +44,8 @@ def main(argv):
             status = f"not run ({e})"
     lines += [f"Exit status of the command: {status}, after {time.monotonic() - start:.0f} s.", ""]
 
+    # The summary runs whatever the status of signoff sim, because a failed run is recorded too.
+    # It reads the output from build/records/NAME.log, and its status is the record's.
     try:
         result = subprocess.run(summary, cwd=ROOT, capture_output=True, text=True)
         lines += [result.stdout.rstrip(), result.stderr.rstrip()]

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Summaries of the long records in doc/runs/ (make records), from the output of
-`signoff sim` and the run folders it leaves."""
 import argparse
 import csv
 import math
@@ -78,16 +76,16 @@ def read_log(path, bench):
         raise InputError(f"cannot read {path}: {e}")
     runs = []
     for n, line in enumerate(text.splitlines(), 1):
-        m = LINE.match(line)
-        if not m or m["bench"] != bench or " mismatch" in m["where"]:
+        match = LINE.match(line)
+        if not match or match["bench"] != bench or " mismatch" in match["where"]:
             continue
-        words = m["rest"].split(", ")
-        pairs = [FIGURE.match(w) for w in words]
+        words = match["rest"].split(", ")
+        pairs = [FIGURE.match(word) for word in words]
         if all(pairs):
-            figures = {p["name"]: number(p["value"], f"{path}:{n}: {p['name']}") for p in pairs}
-            runs.append(Run(bench, m["where"], figures, None))
+            figures = {pair["name"]: number(pair["value"], f"{path}:{n}: {pair['name']}") for pair in pairs}
+            runs.append(Run(bench, match["where"], figures, None))
         elif not any(pairs):
-            runs.append(Run(bench, m["where"], {}, m["rest"]))
+            runs.append(Run(bench, match["where"], {}, match["rest"]))
         else:
             raise InputError(f"{path}:{n}: garbled result line {line!r}")
     if not runs:
@@ -155,20 +153,20 @@ def run_notes(folder):
     return [line.strip() for line in text.splitlines() if line.strip().startswith("note:")]
 
 
-def fmt(x):
+def short_figure(x):
     return f"{x:.0f}" if abs(x) >= 1e4 else f"{x:.4g}"
 
 
-def g4(x):
+def four_digits(x):
     return f"{x:.4g}"
 
 
-def g5(x):
+def five_digits(x):
     return f"{x:.5g}"
 
 
-OPERATING_POINT = [("generator current i0_na", "i0_na", g4, "nA"),
-                   ("VREF at the operating point", "vref_v", g5, "V")]
+OPERATING_POINT = [("generator current i0_na", "i0_na", four_digits, "nA"),
+                   ("VREF at the operating point", "vref_v", five_digits, "V")]
 
 
 def tt_run(args, bench, intro, rows):
@@ -205,31 +203,31 @@ def noise_parts(path):
     for n, line in enumerate(lines, 1):
         if not line.startswith("onoise_total"):
             continue
-        m = re.match(r"^(\S+) = (\S+)\s*$", line)
-        if not m:
+        match = re.match(r"^(\S+) = (\S+)\s*$", line)
+        if not match:
             raise InputError(f"{path}:{n}: garbled line {line!r}")
         try:
-            value = float(m[2])
+            value = float(match[2])
         except ValueError:
-            raise InputError(f"{path}:{n}: {m[2]!r} is not a number")
-        if m[1] == "onoise_total":
+            raise InputError(f"{path}:{n}: {match[2]!r} is not a number")
+        if match[1] == "onoise_total":
             total = value
         else:
-            parts[m[1][len("onoise_total") + 1:]] = value
+            parts[match[1][len("onoise_total") + 1:]] = value
     if total is None or not parts:
         raise InputError(f"{path}: no onoise_total or no generator")
     devices = {k: v for k, v in parts.items()
-               if not any(k[:i] in parts for i, c in enumerate(k) if c in "._" and i)}
+               if not any(k[:i] in parts for i, char in enumerate(k) if char in "._" and i)}
     return total, parts, devices
 
 
 def device_group(name, netlist):
     """(model, nets) of the noise entry `q.xcore.x130.qsky130_fd_pr__pnp_05v5_w3p40l3p40`,
     the nets from the instance line in the cells' netlist; devices alike share a group."""
-    m = re.match(r"^[a-z]\.(\S+?)\.[a-z](sky130_fd_pr__\S+)$", name)
-    if not m:
+    match = re.match(r"^[a-z]\.(\S+?)\.[a-z](sky130_fd_pr__\S+)$", name)
+    if not match:
         return name, ""
-    path, model = m[1], m[2]
+    path, model = match[1], match[2]
     instance = path.rsplit(".", 1)[-1].lower()
     for line in netlist:
         words = line.split()
@@ -250,17 +248,17 @@ def noise(args):
         "linearised at the DC operating point. The supply source is taken as noiseless "
         "behind its 10 ohm resistor.",
         OPERATING_POINT + [
-            ("output noise density at 10 Hz", "onoise_10hz_nv", fmt, "nV/sqrt(Hz)"),
-            ("output noise density at 1 kHz", "onoise_1khz_nv", fmt, "nV/sqrt(Hz)"),
-            ("output noise, 0.1 Hz to 10 Hz", "onoise_band_uv", g4, "uV rms")])
+            ("output noise density at 10 Hz", "onoise_10hz_nv", short_figure, "nV/sqrt(Hz)"),
+            ("output noise density at 1 kHz", "onoise_1khz_nv", short_figure, "nV/sqrt(Hz)"),
+            ("output noise, 0.1 Hz to 10 Hz", "onoise_band_uv", four_digits, "uV rms")])
     if not more:
         return out, failed
     rows = read_columns(folder / "noise.txt", 2)
-    decades = [r for r in rows if abs(math.log10(r[0]) - round(math.log10(r[0]))) < 1e-6]
-    dens = [[f"{r[0]:g}", fmt(math.sqrt(r[1]) * 1e9) if r[1] > 0 else f"not positive ({r[1]:.3g} V^2/Hz)"]
-            for r in decades]
+    decades = [row for row in rows if abs(math.log10(row[0]) - round(math.log10(row[0]))) < 1e-6]
+    densities = [[f"{row[0]:g}", short_figure(math.sqrt(row[1]) * 1e9) if row[1] > 0
+                  else f"not positive ({row[1]:.3g} V^2/Hz)"] for row in decades]
     out += ["Output noise density at each decade (the curve, in V^2/Hz against Hz, is noise.txt "
-            "in the run folder):", "", table(["f (Hz)", "nV/sqrt(Hz)"], dens), ""]
+            "in the run folder):", "", table(["f (Hz)", "nV/sqrt(Hz)"], densities), ""]
 
     total, parts, devices = noise_parts(folder / "noise_parts.txt")
     bad = {k: v for k, v in parts.items() if not math.isfinite(v) or v < 0}
@@ -273,7 +271,7 @@ def noise(args):
         key = device_group(name, netlist)
         count, power = groups.get(key, (0, 0.0))
         groups[key] = (count + 1, power + value)
-    top = sorted(groups.items(), key=lambda kv: -kv[1][1])[:6]
+    top = sorted(groups.items(), key=lambda item: -item[1][1])[:6]
     shares = [[model, nets, count, f"{power:.3g}", f"{100 * power / total:.1f}"]
               for (model, nets), (count, power) in top]
     pnp = sum(v for k, v in devices.items() if k.startswith("q."))
@@ -284,7 +282,7 @@ def noise(args):
             f"The pnp_05v5 devices together give {100 * pnp / total:.1f} % of it, and the "
             f"flicker (1/f) generators of all devices {100 * flicker / total:.1f} %."]
     if bad:
-        worst = min(bad.items(), key=lambda kv: kv[1] if math.isfinite(kv[1]) else -math.inf)
+        worst = min(bad.items(), key=lambda item: item[1] if math.isfinite(item[1]) else -math.inf)
         failed.append(f"{len(bad)} noise generators are negative or not finite (worst {worst[0]} "
                       f"= {worst[1]:.3g} V^2): the kit's negative thermal noise of a fully-on "
                       "nfet_g5v0d10v5 makes the figures unreliable")
@@ -302,19 +300,19 @@ def psrr(args):
         f"Supply rejection of VREF against frequency at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
         "20 pF load (benches/psrr_sweep.sp): AC analysis at the DC operating point, 1 V on "
         "the supply behind 10 ohm, 0.1 Hz to 1 MHz at 20 points a decade.",
-        OPERATING_POINT + [(f"PSRR at {f}", f"psrr_{name}_db", g4, "dB")
-                           for f, name in (("10 Hz", "10hz"), ("100 Hz", "100hz"),
-                                           ("1 kHz", "1khz"), ("10 kHz", "10khz"))])
+        OPERATING_POINT + [(f"PSRR at {label}", f"psrr_{name}_db", four_digits, "dB")
+                           for label, name in (("10 Hz", "10hz"), ("100 Hz", "100hz"),
+                                               ("1 kHz", "1khz"), ("10 kHz", "10khz"))])
     if not more:
         return out, failed
     rows = read_columns(folder / "psrr_sweep.txt", 2)
     if args.csv:
         with open(args.csv, "w", newline="") as handle:
-            w = csv.writer(handle, lineterminator="\n")
-            w.writerow(["freq_hz", "psrr_db"])
-            w.writerows([f"{r[0]:.6g}", f"{r[1]:.5g}"] for r in rows)
+            writer = csv.writer(handle, lineterminator="\n")
+            writer.writerow(["freq_hz", "psrr_db"])
+            writer.writerows([f"{row[0]:.6g}", f"{row[1]:.5g}"] for row in rows)
         out.append(f"The curve ({len(rows)} points) is {args.csv}.")
-    worst = min(rows, key=lambda r: r[1])
+    worst = min(rows, key=lambda row: row[1])
     out.append(f"Least rejection in the sweep: {worst[1]:.4g} dB at {worst[0]:.4g} Hz.")
     return out, failed
 
@@ -339,7 +337,7 @@ def ramps(args):
         post = Path(args.runs) / run.folder() / "post.log"
         if not why:
             try:
-                notes = [ln for ln in post.read_text().splitlines() if ln.startswith("note:")]
+                notes = [line for line in post.read_text().splitlines() if line.startswith("note:")]
             except (OSError, UnicodeDecodeError) as e:
                 raise InputError(f"cannot read {post}: {e}")
             if notes:
@@ -357,11 +355,11 @@ def ramps(args):
         else:
             note = f"{after:.4g}"
         wave = read_columns(Path(args.runs) / run.folder() / "ramp.txt", 2)
-        peak = max(wave, key=lambda r: r[1])
+        peak = max(wave, key=lambda row: row[1])
         rows.append([vdd, f"{tramp_ms:g}", f"{start:.4g}", note,
                      f"{peak[1]:.3g} at {peak[0] * 1e3:.3g} ms"])
     needed = {("3.0", "0.1"), ("3.0", "1"), ("3.0", "100")}
-    lost = needed - {(r[0], r[1]) for r in rows}
+    lost = needed - {(row[0], row[1]) for row in rows}
     if lost:
         failed.append("no run for " + ", ".join(f"{t} ms at {v} V" for v, t in sorted(lost)))
     out.append(table(["VBAT (V)", "ramp (ms)", "settled, from the ramp's start (ms)",
@@ -412,24 +410,24 @@ def mc300(args):
     for k in range(1, args.samples + 1):
         seed, values, why = sample_values(base / f"tt_sample_{k}")
         samples.append((k, seed, values, why))
-    extra = [p.name for p in base.glob("tt_sample_*")
-             if not re.fullmatch(r"tt_sample_([1-9]\d*)", p.name)
-             or int(p.name.rsplit("_", 1)[1]) > args.samples]
+    extra = [path.name for path in base.glob("tt_sample_*")
+             if not re.fullmatch(r"tt_sample_([1-9]\d*)", path.name)
+             or int(path.name.rsplit("_", 1)[1]) > args.samples]
     if extra:
         raise InputError(f"{base}: more sample folders than {args.samples}: {', '.join(sorted(extra))}")
-    seeds = [s[1] for s in samples if s[1] is not None]
+    seeds = [sample[1] for sample in samples if sample[1] is not None]
     if len(set(seeds)) != len(seeds):
         raise InputError(f"{base}: repeated seeds among the samples")
-    good = [s for s in samples if s[3] is None]
-    bad = [s for s in samples if s[3] is not None]
+    good = [sample for sample in samples if sample[3] is None]
+    bad = [sample for sample in samples if sample[3] is not None]
     if args.csv:
         with open(args.csv, "w", newline="") as handle:
-            w = csv.writer(handle, lineterminator="\n")
-            w.writerow(["sample", "seed", "vref_v", "idd_na", "i0_na", "status"])
+            writer = csv.writer(handle, lineterminator="\n")
+            writer.writerow(["sample", "seed", "vref_v", "idd_na", "i0_na", "status"])
             for k, seed, values, why in samples:
-                w.writerow([k, "" if seed is None else seed] +
-                           [values.get(n, "") for n in ("vref_v", "idd_na", "i0_na")] +
-                           ["ok" if why is None else "failed: " + why])
+                writer.writerow([k, "" if seed is None else seed] +
+                                [values.get(n, "") for n in ("vref_v", "idd_na", "i0_na")] +
+                                ["ok" if why is None else "failed: " + why])
 
     out = [f"Mismatch of the op bench at typical (tt, 3.0 V, 27 C), {EXTRACTED}: "
            f"{args.samples} samples of the kit's device mismatch (MC_MM_SWITCH = 1), fixed "
@@ -438,7 +436,7 @@ def mc300(args):
     rows = []
     if len(good) >= 2:
         for name, unit, digits in (("vref_v", "V", 5), ("idd_na", "nA", 4), ("i0_na", "nA", 4)):
-            mean, sigma, low, high = statistics([s[2][name] for s in good])
+            mean, sigma, low, high = statistics([sample[2][name] for sample in good])
             rows.append([name, unit, f"{mean:.{digits}g}", f"{sigma:.4g}", f"{sigma / mean:.4%}",
                          f"{low:.{digits}g}", f"{high:.{digits}g}"])
         out += [table(["figure", "unit", "mean", "sigma", "sigma/mean", "min", "max"], rows), "",
@@ -458,17 +456,17 @@ def mc300(args):
 
 
 def parse(argv):
-    p = argparse.ArgumentParser(prog="tools/records.py",
-                                description="Summary of a record from `signoff sim` output.")
-    p.add_argument("record", choices=["noise", "psrr", "ramps", "mc300"])
-    p.add_argument("log", help="the stdout of signoff sim")
-    p.add_argument("runs", help="the bench's run folder, OUT/spec/BENCH")
-    p.add_argument("--csv", help="write the curve (psrr) or the samples (mc300) here")
-    p.add_argument("--samples", type=int, default=300, help="mc300: samples run (default 300)")
-    a = p.parse_args(argv)
-    if a.samples < 2:
-        p.error("--samples must be at least 2")
-    return a
+    parser = argparse.ArgumentParser(prog="tools/records.py",
+                                     description="Summary of a record from `signoff sim` output.")
+    parser.add_argument("record", choices=["noise", "psrr", "ramps", "mc300"])
+    parser.add_argument("log", help="the stdout of signoff sim")
+    parser.add_argument("runs", help="the bench's run folder, OUT/spec/BENCH")
+    parser.add_argument("--csv", help="write the curve (psrr) or the samples (mc300) here")
+    parser.add_argument("--samples", type=int, default=300, help="mc300: samples run (default 300)")
+    args = parser.parse_args(argv)
+    if args.samples < 2:
+        parser.error("--samples must be at least 2")
+    return args
 
 
 def main(argv=None):
@@ -481,7 +479,7 @@ def main(argv=None):
         print()
         if failed:
             print("FAILED:")
-            print("\n".join("    " + f for f in failed))
+            print("\n".join("    " + reason for reason in failed))
             status = 1
         else:
             print("Every run of this record gave its figures. The netlist of every run was "
