@@ -116,10 +116,11 @@ def main():
     gen_t = table(files, "igen_temp.txt", 9, TEMPS)
     gen_v = table(files, "igen_vbat.txt", 9, VBATS)
     gen_low = table(files, "igen_low.txt", 9, LOW_VBATS)
+    # a starved loop (pA) or one held up by its injectors (hundreds of nA) is no fit source
     for name, gen in (("temperature", gen_t), ("supply", gen_v)):
-        if not (np.all(gen[:, 8] < 0.5) and np.all((gen[:, 6] > 5e-9) & (gen[:, 6] < 20e-9))):
-            raise RuntimeError(f"the generator is not in its live state at every {name} point: "
-                               "injectors on, or I0 outside 5..20 nA")
+        if not (np.all(gen[:, 8] < 0.5) and np.all((gen[:, 6] > 0.1e-9) & (gen[:, 6] < 100e-9))):
+            raise RuntimeError(f"the generator is not running on its own at every {name} point: "
+                               "injectors on, or I0 outside 0.1..100 nA")
     law = fit.fit_law(TEMPS, gen_t[:, 1:7])
     legs = law["i0"]
     law_kv, _ = fit.fit_line(VBATS, gen_v[:, 1:5].sum(axis=1) / gen_v[:, 1:5].sum(axis=1).mean())
