@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists layout test pytest signoff crossings main sims plots clean \
-        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps
+        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps run-broken_loop
 
 all: netlists
 
@@ -80,7 +80,7 @@ plots: netlists layout
 
 # The long records, run outside CI, each into doc/runs/ with its command (tools/record.py).
 RECORD := $(PYTHON) tools/record.py
-records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300
+records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300 run-broken_loop
 
 run-mc300: netlists layout
 	$(RECORD) mc300 "signoff/quotaref.toml op --corner tt --samples 300 -j 4" \
@@ -103,6 +103,12 @@ run-psrr_sweep: netlists layout
 run-ramps: netlists layout
 	$(RECORD) ramps "signoff/records/records.toml ramp --corner tt -j 3 --at tramp=1e-4,1e-3,0.1 --at vdd=2.5,3.0,3.6" \
 	  $(PYTHON) tools/records.py ramps build/records/ramps.log build/records/ramps/spec/ramp
+
+# the generator's loop broken at pg, schematic cells, the five corners
+run-broken_loop: netlists
+	$(RECORD) broken_loop "signoff/records/broken_loop.toml broken_loop -j 2" \
+	  $(PYTHON) tools/broken_loop.py summary build/records/broken_loop.log build/records/broken_loop/spec/broken_loop \
+	  --csv doc/runs/broken_loop.csv
 
 clean:
 	rm -rf build
