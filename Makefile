@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists layout test pytest signoff crossings main sims plots clean \
-        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps run-broken_loop
+        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps run-broken_loop run-tc_heldout
 
 all: netlists
 
@@ -79,7 +79,7 @@ plots: netlists layout
 
 # The long records, run outside CI, each into doc/runs/ with its command (tools/record.py).
 RECORD := $(PYTHON) tools/record.py
-records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300 run-broken_loop
+records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300 run-tc_heldout run-broken_loop
 
 run-mc300: netlists layout
 	$(RECORD) mc300 "signoff/quotaref.toml op --corner tt --samples 300 -j 4" \
@@ -102,6 +102,12 @@ run-psrr_sweep: netlists layout
 run-ramps: netlists layout
 	$(RECORD) ramps "signoff/records/records.toml ramp --corner tt -j 3 --at tramp=1e-4,1e-3,0.1 --at vdd=2.5,3.0,3.6" \
 	  $(PYTHON) tools/records.py ramps build/records/ramps.log build/records/ramps/spec/ramp
+
+# tc over samples of another seed base than the rows' own (seeds 70001..70030)
+run-tc_heldout: netlists layout
+	$(RECORD) tc_heldout "signoff/records/records.toml tc --corner tt --samples 30 --seed 7 -j 4" \
+	  $(PYTHON) tools/records.py tc_heldout build/records/tc_heldout.log build/records/tc_heldout/spec/tc \
+	  --samples 30 --first 70001
 
 # the generator's loop broken at pg, schematic cells, the five corners
 run-broken_loop: netlists

@@ -248,3 +248,48 @@ def test_ramps_unsettled_or_missing_fail(tmp_path):
     assert result.returncode == 1 and "no run for 1 ms at 3.0 V" in result.stdout
     result = run("ramps", *ramp_runs(tmp_path / "c", SETTLE, cells=SCHEMATIC_CELLS))
     assert result.returncode == 1 and "not the extracted netlist" in result.stdout
+
+
+# held-out tc samples
+
+TC = [40.0, 44.0, 48.0]                   # mean 44, sigma (n - 1) 4
+
+
+def heldout(tmp_path, first=70001, dead=None):
+    runs = tmp_path / "tc" / "spec" / "tc"
+    for k, tc in enumerate(TC):
+        folder = runs / f"tt_sample_{first + k}"
+        write(folder / "run.sp", f"* run\n.option seed={first + k} reltol=1e-4\n")
+        write(folder / "cells.spice", CELLS)
+        if k == dead:
+            text = ("i0_min_na = 0.001\ni0_max_na = 12\ninjector_vsg_v = 2.9\n"
+                    "note: not the live state at every point: no figure\n")
+        else:
+            text = (f"i0_min_na = 9\ni0_max_na = 12\ninjector_vsg_v = 1e-06\n"
+                    f"vref_27c_v = 1.25\ntc_ppm = {tc}\n")
+        write(folder / "run.log", text)
+    log = write(tmp_path / "tc.log", "tc tt mismatch: tc_ppm=40..48(sigma 4)\n")
+    return log, runs
+
+
+def test_heldout_known_answer(tmp_path):
+    log, runs = heldout(tmp_path)
+    result = run("tc_heldout", log, runs, "--samples", 3, "--first", 70001)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = row(result.stdout, "tc_ppm")
+    assert [float(x) for x in cells[2:6]] == pytest.approx([44.0, 4.0, 40.0, 48.0])
+    assert "seed = 70001 .. 70003" in result.stdout
+
+
+def test_heldout_dead_sample_is_a_miss(tmp_path):
+    log, runs = heldout(tmp_path, dead=1)
+    result = run("tc_heldout", log, runs, "--samples", 3, "--first", 70001)
+    assert result.returncode == 1
+    assert "sample 70002 (seed 70002): no tc_ppm" in result.stdout
+    assert "not the live state" in result.stdout
+
+
+def test_heldout_rows_own_seeds_are_refused(tmp_path):
+    log, runs = heldout(tmp_path, first=1)
+    result = run("tc_heldout", log, runs, "--samples", 3, "--first", 70001)
+    assert result.returncode == 2 and "outside 70001..70003" in result.stderr

@@ -369,8 +369,8 @@ def ramps(args):
 
 # mismatch
 
-def sample_values(folder):
-    """(seed, {vref_v, idd_na, i0_na}, reason or None) of one mismatch sample's run folder."""
+def sample_values(folder, names=("vref_v", "idd_na", "i0_na")):
+    """(seed, {name: value}, reason or None) of one mismatch sample's run folder."""
     log, deck = folder / "run.log", folder / "run.sp"
     try:
         seeds = SEED.findall(deck.read_text())
@@ -383,7 +383,7 @@ def sample_values(folder):
         return seed, {}, f"no run.log ({e.__class__.__name__})"
     values = {}
     for name, text_value in ECHO.findall(text):
-        if name in ("vref_v", "idd_na", "i0_na"):
+        if name in names:
             try:
                 values[name] = float(text_value)
             except ValueError:
@@ -395,29 +395,39 @@ def sample_values(folder):
         return seed, values, why
     if seed is None:
         return None, values, "no .option seed in run.sp"
-    lost = [n for n in ("vref_v", "idd_na", "i0_na") if n not in values]
+    lost = [n for n in names if n not in values]
     if lost:
-        return seed, values, "no " + ", ".join(lost)
+        notes = run_notes(folder)
+        return seed, values, "no " + ", ".join(lost) + (f" ({notes[0]})" if notes else "")
     if not all(math.isfinite(v) for v in values.values()):
         return seed, values, "a value is not finite"
     return seed, values, None
 
 
-def mc300(args):
-    read_log(args.log, "op")
+def read_samples(args, names=("vref_v", "idd_na", "i0_na")):
+    """(number, seed, values, reason) of the samples args.first .. args.first + args.samples - 1
+    in args.runs; a folder outside that range or a repeated seed is an error."""
     base = Path(args.runs)
+    numbers = range(args.first, args.first + args.samples)
     samples = []
-    for k in range(1, args.samples + 1):
-        seed, values, why = sample_values(base / f"tt_sample_{k}")
+    for k in numbers:
+        seed, values, why = sample_values(base / f"tt_sample_{k}", names)
         samples.append((k, seed, values, why))
     extra = [path.name for path in base.glob("tt_sample_*")
              if not re.fullmatch(r"tt_sample_([1-9]\d*)", path.name)
-             or int(path.name.rsplit("_", 1)[1]) > args.samples]
+             or int(path.name.rsplit("_", 1)[1]) not in numbers]
     if extra:
-        raise InputError(f"{base}: more sample folders than {args.samples}: {', '.join(sorted(extra))}")
+        raise InputError(f"{base}: sample folders outside {numbers.start}..{numbers.stop - 1}: "
+                         f"{', '.join(sorted(extra))}")
     seeds = [sample[1] for sample in samples if sample[1] is not None]
     if len(set(seeds)) != len(seeds):
         raise InputError(f"{base}: repeated seeds among the samples")
+    return samples
+
+
+def mc300(args):
+    read_log(args.log, "op")
+    samples = read_samples(args)
     good = [sample for sample in samples if sample[3] is None]
     bad = [sample for sample in samples if sample[3] is not None]
     if args.csv:
@@ -455,14 +465,51 @@ def mc300(args):
     return out, failed
 
 
+def tc_heldout(args):
+    try:
+        text = Path(args.log).read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"cannot read {args.log}: {e}")
+    if not re.search(r"^tc tt mismatch: ", text, re.MULTILINE):
+        raise InputError(f"{args.log}: no mismatch line of bench tc at tt")
+    names = ("tc_ppm", "vref_27c_v", "injector_vsg_v", "i0_min_na", "i0_max_na")
+    samples = read_samples(args, names)
+    good = [sample for sample in samples if sample[3] is None]
+    bad = [sample for sample in samples if sample[3] is not None]
+    out = [f"The tc bench at typical (tt, 3.0 V, 0 to 70 C every 2.5 C), {EXTRACTED}, over "
+           f"{args.samples} samples of the kit's device mismatch drawn from another seed base "
+           f"than the rows' own (.option seed = {args.first} .. {args.first + args.samples - 1}). "
+           "Every point is an operating point seeded from the sample's own start-up at 0 C or "
+           "from the point before; the bench gives tc_ppm only when the injectors are off and "
+           "I0 is inside its band at every point.", ""]
+    if len(good) >= 2:
+        rows = []
+        for name, unit, form in (("tc_ppm", "ppm/C", four_digits), ("vref_27c_v", "V", five_digits)):
+            mean, sigma, low, high = statistics([sample[2][name] for sample in good])
+            rows.append([name, unit, form(mean), f"{sigma:.3g}", form(low), form(high)])
+        out += [table(["figure", "unit", "mean", "sigma", "min", "max"], rows), "",
+                "Over the samples that gave figures (sigma with n - 1): the injectors' "
+                f"source-gate voltage at most {max(s[2]['injector_vsg_v'] for s in good):.3g} V, "
+                f"I0 from {min(s[2]['i0_min_na'] for s in good):.4g} to "
+                f"{max(s[2]['i0_max_na'] for s in good):.4g} nA over the sweep."]
+    else:
+        out.append(f"No statistics: only {len(good)} samples gave figures.")
+    out.append(f"Samples with no figure: {len(bad)} of {args.samples}.")
+    for k, seed, values, why in bad:
+        out.append(f"    sample {k} (seed {seed}): {why}")
+    failed = [f"{len(bad)} of {args.samples} samples gave no figure"] if bad else []
+    return out, failed
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="tools/records.py",
                                      description="Summary of a record from `signoff sim` output.")
-    parser.add_argument("record", choices=["noise", "psrr", "ramps", "mc300"])
+    parser.add_argument("record", choices=["noise", "psrr", "ramps", "mc300", "tc_heldout"])
     parser.add_argument("log", help="the stdout of signoff sim")
     parser.add_argument("runs", help="the bench's run folder, OUT/spec/BENCH")
     parser.add_argument("--csv", help="write the curve (psrr) or the samples (mc300) here")
-    parser.add_argument("--samples", type=int, default=300, help="mc300: samples run (default 300)")
+    parser.add_argument("--samples", type=int, default=300, help="samples run (default 300)")
+    parser.add_argument("--first", type=int, default=1, help="the first sample's number (default 1)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples must be at least 2")
@@ -471,7 +518,8 @@ def parse(argv):
 
 def main(argv=None):
     args = parse(argv)
-    make = {"noise": noise, "psrr": psrr, "ramps": ramps, "mc300": mc300}[args.record]
+    make = {"noise": noise, "psrr": psrr, "ramps": ramps, "mc300": mc300,
+            "tc_heldout": tc_heldout}[args.record]
     status = 0
     try:
         out, failed = make(args)

@@ -207,5 +207,27 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   failed), and ngspice's transient operating point ended in a state with the injectors on. With a
   cascoded copy a state with pc high and the copy cut off was a true DC solution as well. The
   nodesets are set for 27 C, about 0.1 V off at 0 C.
-- Fix: none yet, the landed start-up stays (doc/attempts/overshoot-3.md). The copy lost its
-  cascode; nodesets within 50 mV of the transient's node voltages converged at ff_hot, 0 C.
+- Fix: the copy lost its cascode, and every DC and AC bench now takes its operating point from
+  its own start-up transient at the same corner, supply, temperature and sample, every node of
+  the loop seeded from the transient's end (benches/live_start.ctl), with tc and line seeding
+  each point from the one before. The fixed nodesets of benches/nodeset.inc are gone. Each
+  bench prints the injectors' source-gate voltage and I0 and gives no figure unless the
+  injectors are off. The third attempt then landed.
+
+## Model bench: the generator block in a state with the injectors on
+- What: after the start-up of the third attempt landed, the model bench's generator deck, which
+  took its operating points from fixed nodesets, converged at tt to a state with the injectors
+  on at 0 C (legs of 234 nA) and to a starved 9 pA state at 5 C, and the fit failed.
+- Cause: the same as above, in the one deck that still used fixed nodesets.
+- Fix: the generator deck seeds each temperature from its own start-up, like the whole
+  reference's benches, and the bench takes the block's law only when the injectors are off and
+  I0 is within 0.1..100 nA.
+
+## Model record: the grid check seeded from another supply and temperature
+- What: the model grid record (make run-model_grid) found the transistors outside the live
+  state at its check points, with VREF at 0.85 V and the injectors half on at 0 C.
+- Cause: its deck started the circuit up once, at 3.0 V and 27 C, and took the 0 C points of
+  every supply from those seeds; the step to 0 C and 2.5 V was too far for op to stay on the
+  live state.
+- Fix: a start-up at 0 C for each supply of the check, then the temperatures seeded one from the
+  next, as in the tc bench. The largest model error on the grid is 0.20 mV (doc/runs/model_grid.txt).

@@ -24,5 +24,8 @@ voltages (ng 1.57 V, ns 1.44 V, e1 0.65 V at 0 C, against the 1.48, 1.34 and 0.6
 nodesets), so the benches' nodesets, set for 27 C, are the next thing to mend: a nodeset that
 follows the corner and temperature, or an operating point per point from a transient start-up.
 
-Not landed: the design stays as before until the DC and AC benches find its live state at
-every corner. The peak rows stay on signoff/pending with the landed figures.
+Landed after the benches were changed: every DC and AC bench now seeds its operating point
+from its own start-up at its corner, supply, temperature and sample (doc/failures.md, "Start-up
+redesign: the operating point with the injectors on"). The design landed is this attempt with
+the uncascoded copy and MSTC W10 L10 in the schematic and in layout/qr_core.tcl. Its figures are
+those of the signoff run quoted in README.md.
