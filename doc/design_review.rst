@@ -4,7 +4,11 @@ Design review: findings and their cover
 The plan was reviewed before design and again for the generator's revision; the findings are
 kept here as a table: the failing case, its severity, the fix, the test or run that covers it,
 and its result so far. "Result" names the run that gave it; "open" means not run yet.
-Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9.
+Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9;
+W1..W5 come from the review of the trim and the start-up, X1..X4 from the review of the
+landed start-up work, and Y1..Y5 from the review of those additions. "The CI run" is
+`.ci/run` on a clean clone of commit 220837d (2026-12-25, 18:50 UTC, extracted core with
+the schematic buffer).
 
 .. list-table::
    :header-rows: 1
@@ -177,29 +181,111 @@ Second-round cases are numbered S1.., the revision's V1..V5, after the first rou
      - A release referenced to vss still fires on a downward supply step.
      - serious
      - Step bench and rows: 10 us steps 3.6 -> 2.5 V, 2.5 -> 3.6 V and from a 2.0 V plateau,
-       peak at most 5 % and back within 1 % in 1 ms. A release held by an I0/8 copy and its
-       capacitor, cleared when st follows the supply under two NMOS thresholds, was tried
-       (doc/attempts/overshoot-1..3.md) and is not landed.
-     - step_* rows in signoff/quotaref.toml
-     - landed start-up, extracted (signoff sim, 2026-12-25): down 3.0..3.3 %, up 1.6..2.2 %,
-       both back in 0.35 ms; from the 2.0 V plateau up to 52 % (pending)
+       peak at most 5 % and back within 1 % in 1 ms. The release is a filtered comparator of
+       the I0/8 copy (MSTC W10 L10 on st), which rides out the copy's short dip on the
+       downward step (doc/attempts/overshoot-3.md).
+     - step_down_peak, step_down_back, step_up_peak, step_up_back, step_plateau_peak,
+       step_plateau_back rows in signoff/quotaref.toml
+     - met in the CI run: down 3.03..3.24 %, back in 0.31..0.34 ms; up 1.61..2.15 %, back in
+       0.05..0.06 ms; from the 2.0 V plateau at most 2.62 %, back within 0.20 ms
    * - W5
      - A start-up copy of a whole I0 breaks the detector's budget.
      - minor
-     - The tried release copy is I0/8 (eight W0.5 L20 in series); with it idd was 166.6 nA at tt
-       on the extracted core (doc/attempts/overshoot-3.md). The landed copy is I0/6.
+     - The release copy is I0/8 (MSN1..MSN8, eight W0.5 L20 in series on pg).
      - idd row
-     - landed: idd 166.6 nA at tt (signoff run in README.md)
+     - met in the CI run: idd 166.6 nA at tt
    * - S3
-     - Start-up overshoot: on the 10 us ramp VREF peaks 10..60 % over its final value, the
-       injector MINJ0 surging I0 9..17 times until st climbs within 1 V of vbat.
+     - Start-up overshoot: on the 10 us ramp VREF peaked 10..60 % over its final value, the
+       injector MINJ0 surging I0 9..17 times until st climbed within 1 V of vbat.
      - serious
-     - Rows startup_peak (both supply and temperature ends) and deep_brownout_peak, at most
-       5 %; three redesigns recorded (doc/attempts/overshoot-1..3.md), the third meets them on
-       the extracted core but its DC and AC benches lose the live state.
-     - startup_peak, startup_peak_temp_ends, deep_brownout_peak rows
-     - landed start-up, extracted (signoff sim, 2026-12-25): 9.3..60.1 % on the ramp,
-       12.9..60.2 % after the 0.3 V brown-out (pending)
+     - MINJ0 is gone. The injectors are bounded (six W0.5 L20 in series into ng, twelve into
+       ns) and released by the I0/8 copy; rows startup_peak (both supply and temperature
+       ends) and deep_brownout_peak, at most 5 %. Three redesigns are recorded
+       (doc/attempts/overshoot-1..3.md), and the third landed.
+     - startup_peak, startup_peak_temp_ends, deep_brownout_peak rows; planted fault
+       startup_injector_limit (one injector unit alone sets the current)
+     - met in the CI run: 0.03..0.61 % on the ramp at every corner, both supply and
+       temperature ends, 0.47..2.38 % after the 0.3 V brown-out; the fault is caught by
+       startup_peak (10.0 % at ff_hot, 3.6 V, one of ten points)
+   * - X1
+     - A start-up with its release held on a capacitor has more than one DC solution; DC and AC
+       benches with nodesets fixed at 27 C values converged to a state with the injectors on,
+       and the tc bench's gate would have passed it.
+     - serious
+     - Every DC and AC bench seeds its operating point from its own start-up at the same
+       corner, supply, temperature and sample (benches/live_start.ctl); tc and line seed each
+       point from the one before. Each prints injector_vsg_v and I0 and gives no figure unless
+       the injectors are off and I0 is within its band.
+     - tc, line, psrr, pm, rout and the model's blocks in the CI run; the held-out tc record
+       doc/runs/tc_heldout.txt (30 samples of seed base 7, outside CI)
+     - every DC and AC row met with its figure in the CI run; held-out tc 41.6 +- 3.4 ppm/C
+       (34.3..47.2), all 30 samples live, the injectors' VSG at most 1 uV
+   * - X2
+     - Nothing showed that the other DC solutions cannot hold the real circuit.
+     - serious
+     - Benches state_free and state_seeded start a transient from the operating point found
+       with no nodesets, from the dead state and from the old fixed 27 C nodesets, supply held
+       and nudged by 1 mV, and print VREF's worst distance from its live value after 2 ms.
+     - wrong_state_free and wrong_state_seeded rows (at most 1 %), every corner, both supply
+       ends and both temperature ends
+     - met in the CI run: at most 0.015 % (ff_hot, 0 C, 3.6 V). signoff notes that the
+       operating points of both benches converged only by ngspice's transient fallback; the
+       rows judge the transient that follows
+   * - X3
+     - A DC load moves VREF by about 3.2 mV/nA, and no row guarded it; a sampled load was not
+       stated.
+     - serious
+     - Bench rout: VREF under plus and minus 2 nA of DC load after start-up; the datasheet
+       states the load VREF can take.
+     - rout row (at most 10 MOhm) at every corner
+     - met in the CI run: 3.17..3.21 MOhm
+   * - X4
+     - Supply ripple is rectified in the drawn core through the deep n-well couplings.
+     - serious
+     - Not built yet: the compact en well of the redrawn core, and a ripple bench at 200 kHz
+       and 1 MHz.
+     - the ripple rows (the layout's work)
+     - open
+   * - Y1
+     - A latched release brings back the dead state as a DC solution.
+     - serious
+     - No latch or keeper: the release is the filtered I0/8 copy on st, which re-arms the
+       injectors whenever the copy stays low.
+     - wrong_state_seeded row (the start from the dead state); igen_brownout and igen_slow
+       rows
+     - met in the CI run: wrong_state_seeded at most 0.015 %, igen_brownout 2.16..2.59 ms,
+       igen_slow at most 8.33 ms
+   * - Y2
+     - A wrong-state row that starts only from no nodesets and the dead state passes the state
+       that trapped the third attempt.
+     - serious
+     - The rows start from all three operating points at every point where a DC or AC row is
+       judged, and a broken-loop record sweeps the current forced round the generator's loop.
+     - wrong_state_free and wrong_state_seeded rows; doc/runs/broken_loop.txt (make
+       run-broken_loop, schematic cells, five corners, outside CI)
+     - rows met (see X2); the record finds one equilibrium per corner, I_f 9.21..11.81 nA,
+       with the copy at vbat and the injectors off from 1 pA of forced current upward
+   * - Y3
+     - The ripple row would read 5..8 times low, because Magic extracts the p-well junctions
+       by area only.
+     - serious
+     - Not built yet: the ripple, step and ramp benches add each island's missing junction
+       capacitance.
+     - the ripple rows (the layout's work)
+     - open
+   * - Y4
+     - The output-resistance row does not guard the start-up's trade: the tail's floor, about
+       30 nA, is set by the start-up's slew within 2 ms.
+     - minor
+     - The floor is stated in the datasheet; the rout row guards the buffer's gm.
+     - startup and startup_temp_ends rows; rout row
+     - met in the CI run: startup at most 0.83 ms, rout 3.17..3.21 MOhm
+   * - Y5
+     - A ripple row at 1 MHz alone passes a deep n-well filtered near 300 kHz.
+     - serious
+     - Not built yet: the ripple bench runs at 200 kHz and 1 MHz and the worse is judged.
+     - the ripple rows (the layout's work)
+     - open
    * - L1
      - The generator and the mirror are placed by a netlist-driven row router, not for matching.
      - serious

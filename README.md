@@ -46,63 +46,90 @@ extraction. The buffer stays schematic.
 
 ## Results
 
-Every figure below is from `signoff run signoff/quotaref.toml` in the CI run of commit a2e7028
-on a clean clone, 2026-12-25, 12:26 UTC (the table that run writes to
-build/signoff/quotaref/spec/table.md, copied here, with the Status column naming the
-netlists). The core is the **extracted** layout (qr_core from layout/qr_core.tcl,
-capacitance extracted by signoff); the buffer qr_buf is its **schematic** netlist. The four
-rows of the Verilog-A model compare it with that reference or judge its own output. "Where" names the corner
-(and the `at` point) of the worst value. Verdict of that run: SIGNOFF PASS.
-`signoff run signoff/core.toml` of the same layout: SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's rules, LVS match, extraction, the generator's start-up on the
-extracted core 0.56..0.68 ms, bounding box 144 780 um2, both planted faults caught by lvs).
+Every figure below is from `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of
+commit 220837d on a clean clone with an empty HOME, 2026-12-25, 18:50 UTC. The table is the one
+that run writes to build/signoff/quotaref/spec/table.md, copied here with the Status column
+naming the netlists (signoff's own column says "on the schematic" because the buffer is
+schematic). The core is the **extracted** layout (qr_core from layout/qr_core.tcl, capacitance
+extracted by signoff) and the buffer qr_buf its **schematic** netlist. The model rows compare
+the Verilog-A model with that reference or judge its own output. "Where" names the corner (and
+the `at` point) of the worst value. Verdict of that run: SIGNOFF PASS, with the three planted
+faults caught (buffer_tail_cut by startup, startup_injector_limit by startup_peak,
+generator_n_units by model_tc). `signoff run signoff/core.toml` in the same run: SIGNOFF PASS
+(zero DRC errors in the kit's KLayout deck and Magic's rules, LVS match, extraction, the
+generator's start-up on the extracted core 0.58..0.86 ms, bounding box 136 311 um2, the faults
+layout_injector_gate caught by lvs and no_startup by core_igen_startup). The whole CI run took
+4 min 1 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2512 | V | tt | 1.2512 | 1.2512 | met (extracted core, schematic buffer) |
 | Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.2574 | V | ss_cold temp=0 vdd=3.6 | 1.2402 | 1.2574 | met (extracted core, schematic buffer) |
-| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.095 | ppm/C | ff_hot | 33.571 | 53.095 | met (extracted core, schematic buffer) |
-| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0053771 |  | tt, sigma/mean of 30 samples | 0.0053771 | 0.0053771 | met (extracted core, schematic buffer) |
-| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.61 | nA | tt | 166.61 | 166.61 | met (extracted core, schematic buffer) |
-| Line regulation, 2.5 to 3.6 V | at most 1 | 0.10543 | %/V | sf_cold | 0.10003 | 0.10543 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load | at least 35 | 56.581 | dB | sf_cold | 56.581 | 60.341 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.56138 | ms | ss_cold vdd=2.5 | 0.49188 | 0.56138 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.199 | deg | ff_hot cload=1e-12 | 64.199 | 88.265 | met (extracted core, schematic buffer) |
-| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.67681 | ms | ss_cold vdd=2.5 | 0.56019 | 0.67681 | met (extracted core) |
-| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1052 | mV | tt | 0.1052 | 0.1052 | met (model against extracted core, schematic buffer) |
-| Temperature coefficient at typical (stretch) | at most 50 | 42.138 | ppm/C | tt | 42.138 | 42.138 | met (extracted core, schematic buffer; stretch) |
-| Total supply current at typical (stretch) | at most 150 | 166.61 | nA | tt | 166.61 | 166.61 | missed (extracted core, schematic buffer; stretch) |
-| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.303 | ms | sf_cold vdd=2.5 | 4.8375 | 8.303 | met (extracted core) |
-| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5688 | ms | fs_cold vdd=3.6 | 2.5055 | 2.5688 | met (extracted core) |
-| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5015 | ms | ss_cold vdd=2.5 | 4.4688 | 4.5015 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.58669 | ms | ss_cold temp=70 vdd=2.5 | 0.46778 | 0.58669 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.773 | deg | ff_hot cload=1e-12 temp=0 | 63.773 | 88.29 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.581 | dB | sf_cold temp=0 | 56.581 | 60.459 | met (extracted core, schematic buffer) |
-| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10543 | %/V | sf_cold temp=0 | 0.098725 | 0.10543 | met (extracted core, schematic buffer) |
-| Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1052 | mV | tt | 0.0737 | 0.1052 | met (model against extracted core, schematic buffer) |
-| Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.256 | V | ss_cold | 1.2417 | 1.256 | met (model, fitted to block simulations) |
-| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.831 | ppm/C | ff_hot | 32.586 | 52.831 | met (model, fitted to block simulations) |
+| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.183 | ppm/C | ff_hot | 33.646 | 53.183 | met (extracted core, schematic buffer) |
+| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0038501 |  | tt, sigma/mean of 30 samples | 0.0038501 | 0.0038501 | met (extracted core, schematic buffer) |
+| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.62 | nA | tt | 166.62 | 166.62 | met (extracted core, schematic buffer) |
+| Line regulation, 2.5 to 3.6 V | at most 1 | 0.10539 | %/V | sf_cold | 0.10002 | 0.10539 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load | at least 35 | 56.479 | dB | sf_cold | 56.479 | 60.178 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.82721 | ms | ss_cold vdd=3.6 | 0.49177 | 0.82721 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.2 | deg | ff_hot cload=1e-12 | 64.2 | 88.265 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.86073 | ms | ss_cold vdd=2.5 | 0.57483 | 0.86073 | met (extracted core) |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1112 | mV | tt | 0.1112 | 0.1112 | met (model against extracted core, schematic buffer) |
+| Temperature coefficient at typical (stretch) | at most 50 | 42.225 | ppm/C | tt | 42.225 | 42.225 | met (extracted core, schematic buffer; stretch) |
+| Total supply current at typical (stretch) | at most 150 | 166.62 | nA | tt | 166.62 | 166.62 | missed (extracted core, schematic buffer; stretch) |
+| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.3344 | ms | sf_cold vdd=2.5 | 4.812 | 8.3344 | met (extracted core) |
+| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5881 | ms | fs_cold vdd=2.5 | 2.1593 | 2.5881 | met (extracted core) |
+| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5181 | ms | fs_cold vdd=2.5 | 4.3057 | 4.5181 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF | at most 5 | 0.60819 | % | ff_hot vdd=2.5 | 0.028116 | 0.60819 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF, at both temperature ends | at most 5 | 0.60819 | % | ff_hot temp=70 vdd=2.5 | 0.028116 | 0.60819 | met (extracted core, schematic buffer) |
+| VREF's peak over its value before a brown-out from the supply to 0.3 V for 1 ms and back | at most 5 | 2.378 | % | ff_hot vdd=2.5 | 0.467 | 2.378 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 5 | 3.2351 | % | sf_cold vdd=2.5 vfrom=3.6 | 3.0346 | 3.2351 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 1 | 0.34028 | ms | ss_cold vdd=2.5 vfrom=3.6 | 0.30586 | 0.34028 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 5 | 2.1475 | % | ff_hot vdd=3.6 vfrom=2.5 | 1.6086 | 2.1475 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 1 | 0.056223 | ms | ff_hot vdd=3.6 vfrom=2.5 | 0.049403 | 0.056223 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from a 2.0 V plateau | at most 5 | 2.6246 | % | ff_hot vdd=3.6 vfrom=2.0 | 3.7406e-05 | 2.6246 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from a 2.0 V plateau | at most 1 | 0.19614 | ms | tt vdd=3.6 vfrom=2.0 | 0 | 0.19614 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.82721 | ms | ss_cold temp=0 vdd=3.6 | 0.49177 | 0.82721 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.774 | deg | ff_hot cload=1e-12 temp=0 | 63.774 | 88.29 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.479 | dB | sf_cold temp=0 | 56.479 | 60.272 | met (extracted core, schematic buffer) |
+| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10539 | %/V | sf_cold temp=0 | 0.098721 | 0.10539 | met (extracted core, schematic buffer) |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1112 | mV | tt | 0.0878 | 0.1112 | met (model against extracted core, schematic buffer) |
+| Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.2561 | V | ss_cold | 1.2417 | 1.2561 | met (model, fitted to block simulations) |
+| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.836 | ppm/C | ff_hot | 32.632 | 52.836 | met (model, fitted to block simulations) |
+| Output resistance of VREF from a DC load of plus and minus 2 nA | at most 10 | 3.2123 | MOhm | ss_cold | 3.1655 | 3.2123 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
 
-.ci/run on a clean clone with an empty HOME (netlists, layout, pytest, both sign-off
-configurations) took 3 min 37 s on 8 cores, at commit d7272a9.
+VREF rises without overshoot. Its peak over its final value is 0.03..0.61 % on the 10 us ramp
+at every corner, both supply ends and both temperature ends, 0.47..2.38 % after the 0.3 V
+brown-out and at most 3.24 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
+2.0 V plateau), all from the CI run above. The start-up that does this is described in
+doc/datasheet.md ("Start-up"), and the recorded attempts that led to it are
+doc/attempts/overshoot-1..3.md.
 
-VREF's peak over its final value is judged on the start-up ramp, after the 0.3 V brown-out and
-after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a 2.0 V plateau). The landed
-start-up misses it: `signoff sim signoff/quotaref.toml startup`, `brownout` and `step` on the
-extracted core (2026-12-25) give 9.3..60.1 % on the ramp, 12.9..60.2 % after the brown-out and up
-to 52.0 % from the 2.0 V plateau. The steps between 2.5 and 3.6 V peak at 3.3 % (down) and
-2.2 % (up) and are back within 1 % in 0.35 ms. These rows stand on signoff/pending, and the
-redesigns tried are in doc/attempts/overshoot-1..3.md.
+The DC and AC benches (tc, line, psrr, pm, rout, noise, the model's blocks) take their
+operating point from the circuit's own start-up at the same corner, supply, temperature and
+sample, and give no figure unless the injectors are off and I0 is within its band. The rows
+wrong_state_free and wrong_state_seeded start a transient from the operating point found with
+no nodesets, from the dead state and from fixed 27 C nodesets, and VREF returns to within
+0.015 % of its live value at every corner. The broken-loop record (doc/runs/broken_loop.txt)
+finds a single equilibrium of the generator's loop at each of the five corners, with the
+injectors off.
 
-Not met: the stretch supply current (167 nA against 150 nA). Mismatch in CI: 30 samples at
-tt, fixed seeds; the 300-sample record gives 0.49 % (doc/runs/mc300.txt). The record of the
-generator's redesign is doc/attempts/tc-3.md; the generator's law and matching (schematic)
-are in doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`,
-schematic, all met) in doc/runs/crossings.txt.
+Not met: the stretch supply current (167 nA against 150 nA), and the generator's own current
+mismatch against its budget (signoff/pending, igen_sigma). The current state is whatever
+`make test` prints last. At commit 220837d it is SIGNOFF PASS for both configurations, with
+signoff/pending holding igen_sigma only.
 
-The datasheet, doc/datasheet.md, holds the electrical characteristics, the records, the
-curves (VREF against temperature, line, PSRR against frequency, start-up, the mismatch
-histogram, the model against the transistors, the layout) and the sizing.
+Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
+outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples
+(doc/runs/mc300.txt) and a tc of 41.6 +- 3.4 ppm/C over 30 samples of another seed base
+(doc/runs/tc_heldout.txt). The generator's law and matching (schematic) are in
+doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`) in
+doc/runs/crossings.txt.
+
+The datasheet, doc/datasheet.md, holds the electrical characteristics, the load VREF can take,
+the records, the curves (VREF against temperature, line, PSRR against frequency, start-up, the
+mismatch histogram, the model against the transistors, the layout) and the sizing.
 
 ![VREF against temperature](doc/plots/vref_vs_temp.png)
 
@@ -123,16 +150,18 @@ The model bench (`model`, `python3 -m model.bench`, fits in model/fit.py, decks 
 benches/model/) runs at each corner. It simulates four blocks through signoff's netlists: the
 generator with its mirror, the pnp at the generator's law, the stack on ideal legs at that law
 and the buffer. It then fits the parameters, and runs the compiled model and the whole
-reference (extracted core, schematic buffer) from 0 to 70 C. In `signoff sim` runs of
-2026-12-25 the largest difference was 0.105 mV at tt and 0.07..0.10 mV at the other corners.
-The planted fault generator_n_units (twelve of the generator's 24 N units wired as dummies in
-the block schematic) moves the model's TC to 236..263 ppm/C, and the model_tc row catches it.
+reference (extracted core, schematic buffer) from 0 to 70 C. Each block takes its operating
+points from its own start-ups, and the generator's law is used only where its injectors are off
+and I0 is within 0.1..100 nA. In the CI run quoted under "Results" the largest difference was
+0.111 mV at tt and 0.088..0.111 mV over the five corners. The planted fault generator_n_units
+(twelve of the generator's 24 N units wired as dummies in the block schematic) moves the
+model's TC to 236..263 ppm/C in that run, and the model_tc row catches it.
 
 ## Records
 
 Runs too long for CI are make targets, each writing its result and the command that made it
 into doc/runs/, failures too (tools/record.py, summaries by tools/records.py and
-tools/model_grid.py). `make records` runs them all, in about 5 minutes on 8 cores.
+tools/model_grid.py). `make records` runs them all, in about 9 minutes on 8 cores.
 
 | target | record | content |
 |---|---|---|
@@ -141,8 +170,12 @@ tools/model_grid.py). `make records` runs them all, in about 5 minutes on 8 core
 | run-noise | doc/runs/noise.txt | output noise at tt, an estimate from .noise: the density at 10 Hz and 1 kHz, the integral over 0.1 to 10 Hz, the largest contributors |
 | run-psrr_sweep | doc/runs/psrr_sweep.txt, psrr_sweep.csv | PSRR at tt from 0.1 Hz to 1 MHz, 20 pF load |
 | run-ramps | doc/runs/ramps.txt | start-up at tt from supply ramps of 100 us, 1 ms and 100 ms to 2.5, 3.0 and 3.6 V |
+| run-tc_heldout | doc/runs/tc_heldout.txt | the tc bench at tt over 30 mismatch samples of seed base 7, held out from the rows' own seeds |
+| run-broken_loop | doc/runs/broken_loop.txt, broken_loop.csv | the generator's loop broken at pg, a current forced round it from 1 pA to 1 uA at the five corners: its equilibria and the injectors' state |
 
-All but the model grid simulate the extracted core with the schematic buffer.
+The model grid simulates the model and, at its check points, the extracted core with the
+schematic buffer. The broken loop uses the schematic cells. The others simulate the extracted
+core with the schematic buffer.
 
 ## Use
 

@@ -5,8 +5,10 @@ sensor chip. It runs straight from the battery rail, draws 167 nA at 3.0 V and 2
 its untrimmed output at 1.251 V within 34 to 53 ppm/C over 0 to 70 C at the five process
 corners (extracted core with the schematic buffer, in the signoff run of "Electrical
 characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
-The output is buffered and drives 1 to 20 pF, for example the input of the 1.8 V regulator,
-the ADC reference input and the retention memory's bias.
+The output is buffered and drives 1 to 20 pF of gate load, for example the reference input of
+the 1.8 V regulator and the retention memory's bias. It rises once, without overshoot, at
+power-up, after a brown-out and after supply steps. An ADC that samples its reference needs
+its own buffer or reservoir (see "Load on VREF").
 
 ## Operation
 
@@ -24,7 +26,7 @@ The circuit has four blocks in the core and a buffer:
 
 | block | cell | content |
 |---|---|---|
-| current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up kick and level detector |
+| current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up by two bounded injectors released by an I0/8 copy of its own current |
 | mirror | qr_mirror | six cascoded PMOS legs of one unit current I0: i1..i4 into the stage gates, iq into the stack's pnp, ib into the buffer's bias |
 | SCM stack | qr_scm | four NMOS SCM stages of W2 L8 units, 4 in parallel on top and 3, 4, 6 and 10 in series below, each in its own p-well |
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
@@ -34,6 +36,20 @@ I0 is about 10.4 nA at 27 C (op bench, extracted core) and rises 1.25 to 1.27 ti
 to 70 C at the five corners (doc/runs/igen_law.txt, schematic netlists). The generator makes
 that law because the kit's source slope factor falls with temperature (see "Sizing on thick
 oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and iq).
+
+### Start-up
+
+With no current the generator's loop has a second, dead state. Two injectors pull current
+into it while it is dead: six W0.5 L20 PMOS in series into ng, which turns on the pair and the
+pc branch, and twelve into ns. Both are long devices in weak inversion, so the injected
+current stays bounded (0.13 to 0.36 uA into ng over the corners) and I0 cannot surge far past
+its final value. A copy of about I0/8 (eight W0.5 L20 in series on pg) charges the node st
+against five diode-connected devices and a 0.3 pF MOS capacitor. Once the loop runs, the copy
+lifts st to vbat, the inverter on st falls, and the second inverter turns both injectors off.
+There is no latch or keeper. If the copy stays low for longer than its filter, for example
+after a brown-out, st falls and the injectors are re-armed. The filter rides out the short dip
+of the copy on a downward supply step. A 0.3 pF MOS capacitor from u to vbat holds the
+injectors on through a fast supply ramp.
 
 ## Pins
 
@@ -54,63 +70,92 @@ The pins are those of qr_top (spice/qr_top.spice) and of the behavioural model.
 | load capacitance on vref | 1 | 20 | 20 | pF |
 | supply ramp at power-up | 10 us | | 100 ms | |
 
-The output is meant for high-impedance inputs. A DC load current changes VREF by about
-3.1 mV/nA at tt (the buffer's output resistance, 3.1 Mohm in the fitted model card), and the
-buffer can drive no more than its tail current, about 40 nA.
+## Load on VREF
+
+VREF is meant to drive gates. Its output resistance is the closed-loop output resistance of
+the five-transistor buffer at its tail of about 40 nA, 3.17 to 3.21 Mohm at the five corners
+(rout bench, plus and minus 2 nA of DC load after start-up, in the signoff run of "Electrical
+characteristics"). A DC load therefore moves VREF by about 3.2 mV per nA, and the buffer can
+source no more than its tail current.
+
+A capacitor that is charged to VREF and discharged at a rate f draws an average current of
+C * VREF * f, about 1.25 nA per pF and kHz. It moves VREF by about 4 mV per pF and kHz, for
+example 4 mV for a 1 pF sample at 1 kHz and 40 mV at 10 kHz (estimated from the DC output
+resistance). An ADC that samples its reference must therefore have its own buffer or a
+reservoir capacitor. The project's row holds the output resistance under 10 Mohm at every
+corner, so that 100 pA of load (a 1 pF sample at 80 Hz) moves VREF by under 1 mV.
+
+The tail current is not lowered to gain output resistance. Its floor, about 30 nA, is set by
+the start-up: after the generator's start of up to 0.86 ms the buffer must slew the 20 pF load
+and settle within 2 ms.
 
 ## Electrical characteristics
 
-From `signoff run signoff/quotaref.toml` on a clean clone of commit a2e7028, 2026-12-25, 12:26
-UTC (the run's table in build/signoff/quotaref/spec/table.md). Every figure in this table
-comes from the extracted core (qr_core from layout/qr_core.tcl, capacitance extracted by
-signoff) with the schematic buffer, except the model rows, which compare the fitted model with
-that reference. The corners are tt (3.0 V, 27 C), ss_cold, sf_cold and fs_cold (2.5 V, 0 C) and ff_hot
-(3.6 V, 70 C). A row that names supply or temperature points runs there instead, and a sweep
-covers its own range. "Worst" is over all of them.
+From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit 220837d on a
+clean clone, 2026-12-25, 18:50 UTC (the run's table in build/signoff/quotaref/spec/table.md;
+verdict SIGNOFF PASS). Every figure in this table comes from the extracted core (qr_core from
+layout/qr_core.tcl, capacitance extracted by signoff) with the schematic buffer, except the
+model rows, which compare the fitted model with that reference. The corners are tt (3.0 V,
+27 C), ss_cold, sf_cold and fs_cold (2.5 V, 0 C) and ff_hot (3.6 V, 70 C). A row that names
+supply or temperature points runs there instead, and a sweep covers its own range. "Worst" is
+over all of them. Peaks are VREF's excursion over its final value (or its value before a
+brown-out), in percent of it.
 
 | parameter | condition | limit | typical (tt) | worst | unit |
 |---|---|---|---|---|---|
 | output voltage | 3.0 V, 27 C | 1.14 to 1.26 | 1.2512 | | V |
 | output voltage | every corner, 2.5 and 3.6 V, 0 and 70 C | 1.12 to 1.28 | | 1.2402 to 1.2574 | V |
-| temperature coefficient, box method, 0 to 70 C | every corner | at most 100 | 42.1 | 53.1 (ff_hot) | ppm/C |
-| mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.54 % | | |
+| temperature coefficient, box method, 0 to 70 C | every corner | at most 100 | 42.2 | 53.2 (ff_hot) | ppm/C |
+| mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.39 % | | |
 | supply current | 3.0 V, 27 C | at most 300 | 166.6 | | nA |
 | line regulation, 2.5 to 3.6 V | every corner, 0 and 70 C | at most 1 | | 0.105 (sf_cold) | %/V |
-| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 56.6 (sf_cold) | dB |
-| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.587 (ss_cold, 70 C, 2.5 V) | ms |
+| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 56.5 (sf_cold) | dB |
+| output resistance, plus and minus 2 nA | every corner | at most 10 | | 3.21 (ss_cold) | Mohm |
+| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.827 (ss_cold, 0 C, 3.6 V) | ms |
+| peak on the 10 us ramp | every corner, both supply ends, 0 and 70 C | at most 5 | | 0.61 (ff_hot, 2.5 V) | % |
+| VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner, both supply ends | at most 6.02 | | 4.52 (fs_cold, 2.5 V) | ms |
+| peak after that brown-out | every corner, both supply ends | at most 5 | | 2.38 (ff_hot, 2.5 V) | % |
+| peak after a 10 us step 3.6 -> 2.5 V | every corner | at most 5 | | 3.24 (sf_cold) | % |
+| back within 1 % after it | every corner | at most 1 | | 0.340 (ss_cold) | ms |
+| peak after a 10 us step 2.5 -> 3.6 V | every corner | at most 5 | | 2.15 (ff_hot) | % |
+| back within 1 % after it | every corner | at most 1 | | 0.056 (ff_hot) | ms |
+| peak after a 10 us step from a 2.0 V plateau | every corner, to 2.5 and 3.6 V | at most 5 | | 2.62 (ff_hot, 3.6 V) | % |
+| back within 1 % after it | every corner, to 2.5 and 3.6 V | at most 1 | | 0.196 (tt, 3.6 V) | ms |
+| VREF 2 ms after a start from another operating point (none, the dead state, fixed 27 C nodesets), distance from its live value | every corner, both supply ends, 0 and 70 C | at most 1 | | 0.015 (ff_hot, 0 C, 3.6 V) | % |
 | buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.8 (ff_hot, 1 pF, 0 C) | deg |
-| generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.677 (ss_cold, 2.5 V) | ms |
-| generator start-up on a 10 ms ramp, from its start | every corner | at most 11 | | 8.30 (sf_cold, 2.5 V) | ms |
-| generator restart after a brown-out to 1.2 V, supply back at 2.02 ms | every corner | at most 3.02 | | 2.57 (fs_cold, 3.6 V) | ms |
-| VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner | at most 6.02 | | 4.50 (ss_cold, 2.5 V) | ms |
-| model against the transistors, 0 to 70 C | every corner | at most 3 | 0.105 | 0.105 (tt) | mV |
-| model output | every corner | 1.12 to 1.28 | | 1.2417 to 1.2560 | V |
+| generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.861 (ss_cold, 2.5 V) | ms |
+| generator start-up on a 10 ms ramp, from its start | every corner | at most 11 | | 8.33 (sf_cold, 2.5 V) | ms |
+| generator restart after a brown-out to 1.2 V, supply back at 2.02 ms | every corner | at most 3.02 | | 2.59 (fs_cold, 2.5 V) | ms |
+| model against the transistors, 0 to 70 C | every corner | at most 3 | 0.111 | 0.111 (tt) | mV |
+| model output | every corner | 1.12 to 1.28 | | 1.2417 to 1.2561 | V |
 | model temperature coefficient | every corner | at most 100 | | 52.8 (ff_hot) | ppm/C |
 
-Stretch targets: 42.1 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
+Stretch targets: 42.2 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
 150 nA target by 17 nA.
 
-The records below were run outside CI (`make records`) at tt on commit ac57625, with the
-command of each in its file in doc/runs/:
+The records below were run outside CI (`make records`) at tt on the circuit of commit 220837d,
+2026-12-25, with the command of each in its file in doc/runs/:
 
 | parameter | condition | value | unit | source |
 |---|---|---|---|---|
-| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.494 % (mean 1.2513 V, 1.2340 to 1.2661 V) | | extracted core, doc/runs/mc300.txt |
-| sigma of the supply current over its mean | 300 samples | 6.7 % (mean 166.5 nA, 136 to 191 nA) | | extracted core, doc/runs/mc300.txt |
-| output noise density | 10 Hz / 1 kHz | 30.4 / 2.25 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
+| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.496 % (mean 1.2515 V, 1.2360 to 1.2702 V) | | extracted core, doc/runs/mc300.txt |
+| sigma of the supply current over its mean | 300 samples | 6.6 % (mean 166.9 nA, 138 to 205 nA) | | extracted core, doc/runs/mc300.txt |
+| temperature coefficient over mismatch | 30 samples of seed base 7 | 41.6 +- 3.4 (34.3 to 47.2) | ppm/C | extracted core, doc/runs/tc_heldout.txt |
+| output noise density | 10 Hz / 1 kHz | 30.4 / 2.23 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
 | output noise, 0.1 to 10 Hz | 20 pF | 206 | uV rms | extracted core, doc/runs/noise.txt |
-| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 59.7 / 39.8 / 30.3 | dB | extracted core, doc/runs/psrr_sweep.txt |
-| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.59 / 1.16 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
+| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 59.5 / 40.9 / 30.3 | dB | extracted core, doc/runs/psrr_sweep.txt |
+| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.69 / 1.27 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
 | VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.24720 to 1.25221 | V | model, doc/runs/model_grid.txt |
-| model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.205 | mV | model and extracted core, doc/runs/model_grid.txt |
+| model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.202 | mV | model and extracted core, doc/runs/model_grid.txt |
+| equilibria of the generator's loop | current forced round it, 1 pA to 1 uA, five corners | one, 9.21 to 11.81 nA, injectors off | | schematic, doc/runs/broken_loop.txt |
 
 The noise figures are an estimate from ngspice .noise, linearised at the operating point. The
 flicker noise of the generator's pnp units (Q1 and its 24 N units) gives 91 % of the output
 noise power from 0.1 Hz to 1 MHz, because their delta VEB sets I0 and so every stage. The
 0.1 to 10 Hz noise is about 165 ppm of VREF rms, so an ADC that needs less must filter it.
-On the 100 us ramp the output overshoots to 1.72 V at 3.0 V and to 1.91 V at 3.6 V and
-settles within 0.52 ms after the ramp's end (doc/runs/ramps.txt). On the 100 ms ramp VREF is
-within 1 % of its final value once VBAT passes about 2.05 V.
+On every ramp of the record VREF peaks at 1.25 V, its final value to the record's three
+digits. On the 100 ms ramp VREF is within 1 % of its final value once VBAT passes about
+2.05 V.
 
 ## Typical curves
 
@@ -186,12 +231,12 @@ in weak inversion, which needs only about four phi_t. The generator's pair and s
 (400 um2), its SCM is one W4 L20 unit against two strings of nine, and the buffer's pair is
 two W2.5 L20 in series with four W1 L20 PMOS in series as its load. Every ratio is a count of
 identical units, since the kit's narrow-width shift of VT moves a ratio of different widths.
-The mismatch sigma of VREF is 0.49 % over 300 samples, inside the specification's 1 %.
+The mismatch sigma of VREF is 0.50 % over 300 samples, inside the specification's 1 %.
 
 ## Layout
 
 The core (generator, mirror, stack and pnp array) is drawn by layout/qr_core.tcl, a Magic
-script, in a box of 649 by 223 um (144 780 um2). The mirror is at the top left, the stack
+script, in a box of 650 by 210 um (136 311 um2, signoff/core.toml in the CI run). The mirror is at the top left, the stack
 and the pnp array below it, and the generator at the right. signoff/core.toml holds it to the
 kit's DRC, LVS against the schematic and extraction. The buffer is not drawn.
 
@@ -207,3 +252,7 @@ kit's DRC, LVS against the schematic and extraction. The buffer is not drawn.
 - The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
   only.
 - There is no trim yet.
+- The core is not yet drawn for matching: the generator and the mirror are placed as rows, not
+  as common-centroid arrays with dummies.
+- Supply ripple rectified through the deep n-well couplings of the drawn core has no bench
+  yet.
