@@ -99,7 +99,7 @@ layout_injector_gate caught by lvs and no_startup by core_igen_startup). The who
 | VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
 | VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
 
-VREF rises without overshoot. Its peak over its final value is 0.03..0.61 % on the 10 us ramp
+VREF rises with little overshoot. Its peak over its final value is 0.03..0.61 % on the 10 us ramp
 at every corner, both supply ends and both temperature ends, 0.47..2.38 % after the 0.3 V
 brown-out and at most 3.24 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
 2.0 V plateau), all from the CI run above. The start-up that does this is described in
@@ -116,9 +116,10 @@ finds a single equilibrium of the generator's loop at each of the five corners, 
 injectors off.
 
 Not met: the stretch supply current (167 nA against 150 nA), and the generator's own current
-mismatch against its budget (signoff/pending, igen_sigma). The current state is whatever
-`make test` prints last. At commit 220837d it is SIGNOFF PASS for both configurations, with
-signoff/pending holding igen_sigma only.
+mismatch against its budget (signoff/pending, igen_sigma). The current verdict is the same:
+the CI run of commit 49aabb8 (qr_igen redrawn with an identical netlist, and these documents),
+2026-12-25, 19:00 UTC, gave SIGNOFF PASS for both configurations with the same table, and
+signoff/pending holds igen_sigma only.
 
 Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
 outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples

@@ -6,8 +6,9 @@ its untrimmed output at 1.251 V within 34 to 53 ppm/C over 0 to 70 C at the five
 corners (extracted core with the schematic buffer, in the signoff run of "Electrical
 characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
 The output is buffered and drives 1 to 20 pF of gate load, for example the reference input of
-the 1.8 V regulator and the retention memory's bias. It rises once, without overshoot, at
-power-up, after a brown-out and after supply steps. An ADC that samples its reference needs
+the 1.8 V regulator and the retention memory's bias. It overshoots its final value by at most
+0.61 % at power-up, 2.4 % after a brown-out and 3.3 % after a supply step (see "Electrical
+characteristics"). An ADC that samples its reference needs
 its own buffer or reservoir (see "Load on VREF").
 
 ## Operation
@@ -32,7 +33,7 @@ The circuit has four blocks in the core and a buffer:
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
 | buffer | qr_buf | five-transistor OTA in unity gain, NMOS input pair, tail of four I0, dominant pole at the load |
 
-I0 is about 10.4 nA at 27 C (op bench, extracted core) and rises 1.25 to 1.27 times from 0
+I0 is about 10.4 nA at 27 C (op bench at tt in doc/runs/mc300.txt, extracted core) and rises 1.25 to 1.27 times from 0
 to 70 C at the five corners (doc/runs/igen_law.txt, schematic netlists). The generator makes
 that law because the kit's source slope factor falls with temperature (see "Sizing on thick
 oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and iq).
@@ -42,7 +43,8 @@ oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and
 With no current the generator's loop has a second, dead state. Two injectors pull current
 into it while it is dead: six W0.5 L20 PMOS in series into ng, which turns on the pair and the
 pc branch, and twelve into ns. Both are long devices in weak inversion, so the injected
-current stays bounded (0.13 to 0.36 uA into ng over the corners) and I0 cannot surge far past
+current stays bounded (0.13 to 0.36 uA into ng over the corners, schematic runs in
+doc/attempts/overshoot-1.md) and I0 cannot surge far past
 its final value. A copy of about I0/8 (eight W0.5 L20 in series on pg) charges the node st
 against five diode-connected devices and a 0.3 pF MOS capacitor. Once the loop runs, the copy
 lifts st to vbat, the inverter on st falls, and the second inverter turns both injectors off.
@@ -85,8 +87,8 @@ resistance). An ADC that samples its reference must therefore have its own buffe
 reservoir capacitor. The project's row holds the output resistance under 10 Mohm at every
 corner, so that 100 pA of load (a 1 pF sample at 80 Hz) moves VREF by under 1 mV.
 
-The tail current is not lowered to gain output resistance. Its floor, about 30 nA, is set by
-the start-up: after the generator's start of up to 0.86 ms the buffer must slew the 20 pF load
+The tail current is not lowered to gain output resistance. Its floor, estimated at about
+30 nA, is set by the start-up: after the generator's start of up to 0.86 ms the buffer must slew the 20 pF load
 and settle within 2 ms.
 
 ## Electrical characteristics
@@ -212,7 +214,8 @@ the source of its bottom device. The top gate is then at 2.05 V at fs_cold, 2.5 
 which leaves 0.45 V for the cascoded PMOS leg (doc/runs/headroom.txt, extracted core).
 The deep n-well to p-well junctions hang on low-impedance nodes of the stack, and every
 region's guard ring is drawn only as wide as its own rows, so little of vbat couples into the
-stack (PSRR 56.6 dB at 100 Hz at the worst corner, extracted).
+stack (PSRR 56.5 dB at 100 Hz at the worst corner, extracted core, in the signoff run of
+"Electrical characteristics").
 
 The kit's source slope factor n_s of these devices falls with temperature (1.504, 1.488 and
 1.451 at 0, 27 and 70 C, from the ACM fit of acm/isq.py), so an SCM stage at a constant
@@ -222,7 +225,7 @@ redesigned to take its PTAT voltage from the bipolar: delta VEB of Q1 at 4 I0 ag
 at 2 I0 is held across the triode device M1G of the generator's own SCM. Where n_s falls, F
 must rise, so the current rises with temperature, about as T^1.02 at tt (law_m of the fitted
 card) and 1.25 to 1.27 times over 0 to 70 C at the five corners. The stack then needs no
-resizing, and the box TC is 34 to 53 ppm/C.
+resizing, and the box TC is 34 to 53 ppm/C (signoff run of "Electrical characteristics").
 
 At 10 nA every device runs in weak or moderate inversion, where matching depends on gate area
 alone. Hence the long devices. Each mirror leg is four W2 L20 PMOS in series (160 um2 at i_f
