@@ -117,7 +117,7 @@ injectors off.
 
 Not met: the stretch supply current (167 nA against 150 nA), and the generator's own current
 mismatch against its budget (signoff/pending, igen_sigma). The current verdict is the same:
-the CI run of commit 49aabb8 (qr_igen redrawn with an identical netlist, and these documents),
+the CI run of commit 49aabb8 (qr_igen redrawn with an identical netlist, and the documents),
 2026-12-25, 19:00 UTC, gave SIGNOFF PASS for both configurations with the same table, and
 signoff/pending holds igen_sigma only.
 
@@ -127,6 +127,12 @@ outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples
 (doc/runs/tc_heldout.txt). The generator's law and matching (schematic) are in
 doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`) in
 doc/runs/crossings.txt.
+
+VREF is meant to drive gates. Its output resistance is 3.17..3.21 MOhm at the five corners
+(rout row, plus and minus 2 nA of DC load, in the CI run above), so a DC load moves it by about
+3.2 mV per nA. A sampled capacitive load draws C * VREF * f and moves VREF by about 4 mV per pF
+and kHz (4 mV for 1 pF sampled at 1 kHz), an estimate from the DC figure. An ADC that samples
+its reference therefore needs its own buffer or reservoir capacitor.
 
 The datasheet, doc/datasheet.md, holds the electrical characteristics, the load VREF can take,
 the records, the curves (VREF against temperature, line, PSRR against frequency, start-up, the
