@@ -33,8 +33,8 @@ The circuit has four blocks in the core and a buffer:
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
 | buffer | qr_buf | five-transistor OTA in unity gain, NMOS input pair, tail of four I0, dominant pole at the load |
 
-I0 is about 10.4 nA at 27 C (op bench at tt in doc/runs/mc300.txt, extracted core) and rises 1.25 to 1.27 times from 0
-to 70 C at the five corners (doc/runs/igen_law.txt, schematic netlists). The generator makes
+I0 is about 10.4 nA at 27 C (op bench at tt in doc/runs/mc300.txt, extracted core) and
+rises 1.25 to 1.27 times from 0 to 70 C at the five corners (doc/runs/igen_law.txt, schematic netlists). The generator makes
 that law because the kit's source slope factor falls with temperature (see "Sizing on thick
 oxide and the battery rail"). The stack's pnp carries five I0 (the four legs and iq).
 
@@ -44,10 +44,10 @@ With no current the generator's loop has a second, dead state. Two injectors pul
 into it while it is dead: six W0.5 L20 PMOS in series into ng, which turns on the pair and the
 pc branch, and twelve into ns. Both are long devices in weak inversion, so the injected
 current stays bounded (0.13 to 0.36 uA into ng over the corners, schematic runs in
-doc/attempts/overshoot-1.md) and I0 cannot surge far past
-its final value. A copy of about I0/8 (eight W0.5 L20 in series on pg) charges the node st
+doc/attempts/overshoot-1.md) and I0 cannot surge far past its final value. A copy of about I0/8 (eight W0.5 L20 in series on pg) charges the node st
 against five diode-connected devices and a 0.3 pF MOS capacitor. Once the loop runs, the copy
-lifts st to vbat, the inverter on st falls, and the second inverter turns both injectors off.
+lifts st to vbat, the output u of the first inverter falls, and the second inverter turns
+both injectors off.
 There is no latch or keeper. If the copy stays low for longer than its filter, for example
 after a brown-out, st falls and the injectors are re-armed. The filter rides out the short dip
 of the copy on a downward supply step. A 0.3 pF MOS capacitor from u to vbat holds the
@@ -88,8 +88,8 @@ reservoir capacitor. The project's row holds the output resistance under 10 Mohm
 corner, so that 100 pA of load (a 1 pF sample at 80 Hz) moves VREF by under 1 mV.
 
 The tail current is not lowered to gain output resistance. Its floor, estimated at about
-30 nA, is set by the start-up: after the generator's start of up to 0.86 ms the buffer must slew the 20 pF load
-and settle within 2 ms.
+30 nA, is set by the start-up: after the generator's start of up to 0.86 ms the buffer must
+slew the 20 pF load and settle within 2 ms.
 
 ## Electrical characteristics
 
