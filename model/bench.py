@@ -73,6 +73,12 @@ def run(work, name, outputs):
     return finish(work, name, start(work, name), outputs)
 
 
+def live(i0, vsg):
+    """Points of the whole reference in its live state: I0 in 5..20 nA, the injectors' gate
+    within 0.5 V of vbat (as the DC benches judge it)."""
+    return (i0 > 5e-9) & (i0 < 20e-9) & (vsg < 0.5)
+
+
 def table(files, name, ncols, scale):
     text = files.get(name)
     if text is None:
@@ -172,8 +178,7 @@ def main():
     mod_v = table(files, "model_vbat.txt", 2, VBATS)
 
     whole = table(finish(work, "whole", whole_job, ["whole_temp.txt"]), "whole_temp.txt", 5, WHOLE_TEMPS)
-    live = (whole[:, 3] > 5e-9) & (whole[:, 3] < 20e-9) & (whole[:, 4] < 0.5)
-    if not (np.all(live) and np.all((whole[:, 1] > 1.12) & (whole[:, 1] < 1.28))):
+    if not (np.all(live(whole[:, 3], whole[:, 4])) and np.all((whole[:, 1] > 1.12) & (whole[:, 1] < 1.28))):
         raise RuntimeError("the whole reference is not in its live state at every point: generator outside "
                            "5..20 nA, injectors on, or vref out of 1.12..1.28 V")
 

@@ -32,10 +32,9 @@ def check_values(text):
     table = read_table(text, 5, len(CHECK_VBATS) * len(CHECK_TEMPS))
     if not np.allclose(table[:, 0], np.tile(CHECK_TEMPS, len(CHECK_VBATS)), atol=1e-6):
         raise RuntimeError("grid_check.txt: temperature points differ from those expected")
-    if np.any(table[:, 3] < 5e-9) or np.any(table[:, 3] > 20e-9):
-        raise RuntimeError("grid_check.txt: the generator is outside 5..20 nA at some point")
-    if np.any(table[:, 4] > 0.5):
-        raise RuntimeError("grid_check.txt: the injectors conduct at some point")
+    if not np.all(bench.live(table[:, 3], table[:, 4])):
+        raise RuntimeError("grid_check.txt: not the live state at some point (the generator outside "
+                           "5..20 nA, or the injectors on)")
     return table[:, 1].reshape(len(CHECK_VBATS), len(CHECK_TEMPS))
 
 
