@@ -369,7 +369,10 @@ def ramps(args):
 
 # mismatch
 
-def sample_values(folder, names=("vref_v", "idd_na", "i0_na")):
+OP_FIGURES = ("vref_v", "idd_na", "i0_na")
+
+
+def sample_values(folder, names=OP_FIGURES):
     """(seed, {name: value}, reason or None) of one mismatch sample's run folder."""
     log, deck = folder / "run.log", folder / "run.sp"
     try:
@@ -404,7 +407,7 @@ def sample_values(folder, names=("vref_v", "idd_na", "i0_na")):
     return seed, values, None
 
 
-def read_samples(args, names=("vref_v", "idd_na", "i0_na")):
+def read_samples(args, names=OP_FIGURES):
     """(number, seed, values, reason) of the samples args.first .. args.first + args.samples - 1
     in args.runs; a folder outside that range or a repeated seed is an error."""
     base = Path(args.runs)
@@ -436,7 +439,7 @@ def mc300(args):
             writer.writerow(["sample", "seed", "vref_v", "idd_na", "i0_na", "status"])
             for k, seed, values, why in samples:
                 writer.writerow([k, "" if seed is None else seed] +
-                                [values.get(n, "") for n in ("vref_v", "idd_na", "i0_na")] +
+                                [values.get(n, "") for n in OP_FIGURES] +
                                 ["ok" if why is None else "failed: " + why])
 
     out = [f"Mismatch of the op bench at typical (tt, 3.0 V, 27 C), {EXTRACTED}: "
