@@ -118,8 +118,11 @@ injectors off.
 Not met: the stretch supply current (167 nA against 150 nA), and the generator's own current
 mismatch against its budget (signoff/pending, igen_sigma). The current verdict is the same:
 the CI run of commit 49aabb8 (qr_igen redrawn with an identical netlist, and the documents),
-2026-12-25, 19:00 UTC, gave SIGNOFF PASS for both configurations with the same table, and
-signoff/pending holds igen_sigma only.
+2026-12-25, 19:00 UTC, gave SIGNOFF PASS for both configurations with the same table.
+signoff/pending holds igen_sigma, the one figure not met, and three parts not built yet: the
+generator and mirror drawn by hand for matching (core_matching, their rows are still placed by
+a netlist-driven row router in layout/qr_core.tcl), a supply-ripple bench (ripple) and the trim
+(trim).
 
 Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
 outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples

@@ -30,3 +30,11 @@ keeper holds st at vbat, so the release stays set, no injection follows the supp
 and the starved generator (0.06..0.3 nA) recovers on its own.
 
 Not kept: the keeper.
+
+## The circuit
+doc/attempts/overshoot-1.patch applies this attempt to the landed schematic (`git apply`): the
+cascode MKS on the copy, the trip MUN over MUD at W2 L1 and the keeper MKP. It was made from the
+device table above after attempt 3 had landed, and checked with `signoff sim
+signoff/quotaref.toml startup` and `igen_brownout --corner tt --schematic` on 2026-12-25: ramp
+peak 0.08..0.15 %, igen_brownout 4.63..4.71 ms (missed, as above). The layout's start-up rows
+are not in the patch, so the core's lvs fails with it applied.

@@ -22,3 +22,10 @@ inverter's threshold. The DC and AC benches (tc, line, pm, psrr) also lost the l
 to 5 points: the operating point converged into a state with the injectors on.
 
 Not kept: igen_brownout and the DC benches.
+
+## The circuit
+doc/attempts/overshoot-2.patch applies this attempt to the landed schematic (`git apply`): the
+cascode MKS on the copy, the trip MUN over MUD at W2 L1 and MSTC W7 L7. It was made from the
+notes above after attempt 3 had landed, and checked with `signoff sim signoff/quotaref.toml
+startup --corner tt --schematic` on 2026-12-25 (ramp peak 0.03..0.05 %). The layout's start-up
+rows are not in the patch, so the core's lvs fails with it applied.
