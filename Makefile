@@ -75,7 +75,7 @@ plots: netlists layout
 	-signoff sim signoff/quotaref.toml line > /dev/null
 	-signoff sim signoff/quotaref.toml model --corner tt > /dev/null
 	$(PYTHON) tools/plot_curves.py
-	$(PYTHON) tools/plot_layout.py build/layout/qr_core.gds doc/plots/core_layout.png --width 1600 --height 900
+	$(PYTHON) tools/plot_layout.py build/layout/qr_core.gds doc/plots/core_layout.png --width 1600 --height 1300
 
 # The long records, run outside CI, each into doc/runs/ with its command (tools/record.py).
 RECORD := $(PYTHON) tools/record.py

@@ -32,7 +32,8 @@ carries 4 I0} 1400 -425 0 0 0.2 0.2 {}
 T {MAC1..MAC3, MBC, W10 L2 cascodes
 in one p-well on db, so MA and MB
 see one drain voltage at every supply} -380 -575 0 0 0.2 0.2 {}
-T {MA1..MA3, MB, W20 L20 units
+T {MA1..MA3, MB, MS, each two W10 L20 halves
+(A, B) drawn common-centroid
 MA at three times the current of MB
 so x copies VEB(Q1)
 400 um2 a unit
@@ -409,17 +410,37 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -700 0 0 {name=MKC W=8 L=4 body=vbat nf
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 -540 0 0 {name=MAC1 W=10 L=2 body=db nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 240 -540 0 0 {name=MAC2 W=10 L=2 body=db nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 480 -540 0 0 {name=MAC3 W=10 L=2 body=db nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 -400 0 0 {name=MA1 W=20 L=20 body=vss nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 240 -400 0 0 {name=MA2 W=20 L=20 body=vss nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 480 -400 0 0 {name=MA3 W=20 L=20 body=vss nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 -400 0 0 {name=MA1A W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 240 -400 0 0 {name=MA2A W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 480 -400 0 0 {name=MA3A W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 720 -540 0 0 {name=MBC W=10 L=2 body=db nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 720 -400 0 0 {name=MB W=20 L=20 body=vss nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 720 -400 0 0 {name=MBA W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 960 -540 0 0 {name=M2G W=4 L=20 body=en nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1280 -1040 0 0 {name=MT1 W=0.5 L=20 body=vbat nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1280 -960 0 0 {name=MT2 W=0.5 L=20 body=vbat nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1280 -880 0 0 {name=MT3 W=0.5 L=20 body=vbat nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1280 -700 0 0 {name=MKT W=8 L=4 body=vbat nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1280 -400 0 0 {name=MS W=20 L=20 body=vss nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1280 -400 0 0 {name=MSA W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 120 -400 0 0 {name=MA1B W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -430 0 1 {name=l101 lab=da}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l102 lab=ng}
+C {devices/lab_pin.sym} 140 -370 0 1 {name=l103 lab=e1}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 360 -400 0 0 {name=MA2B W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -430 0 1 {name=l104 lab=da}
+C {devices/lab_pin.sym} 340 -400 0 0 {name=l105 lab=ng}
+C {devices/lab_pin.sym} 380 -370 0 1 {name=l106 lab=e1}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 600 -400 0 0 {name=MA3B W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l107 lab=da}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l108 lab=ng}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l109 lab=e1}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 840 -400 0 0 {name=MBB W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -430 0 1 {name=l110 lab=db}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l111 lab=ng}
+C {devices/lab_pin.sym} 860 -370 0 1 {name=l112 lab=x}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1160 -400 0 0 {name=MSB W=10 L=20 body=vss nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -430 0 1 {name=l113 lab=pc}
+C {devices/lab_pin.sym} 1140 -400 0 0 {name=l114 lab=ng}
+C {devices/lab_pin.sym} 1180 -370 0 1 {name=l115 lab=e1}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 960 -310 0 0 {name=M1G1_1 W=4 L=20 body=en nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 960 -230 0 0 {name=M1G1_2 W=4 L=20 body=en nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 960 -150 0 0 {name=M1G1_3 W=4 L=20 body=en nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -231,3 +231,19 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   live state.
 - Fix: a start-up at 0 C for each supply of the check, then the temperatures seeded one from the
   next, as in the tc bench. The largest model error on the grid is 0.20 mV (doc/runs/model_grid.txt).
+
+## Redrawn core: ng shorted to ns at the right bus
+- What: the first extraction of the redrawn core (hand-placed arrays) failed lvs with ng and ns
+  as one net (24 NMOS gates on it).
+- Cause: the en and db wells were placed 4.6 um lower than planned, so the db well's ng track
+  fell at 63.1 um, 0.1 um from the PMOS array's ns track at 63.2 um, and the two overlapped in
+  m3 where both reach the bus between the pair and the wells.
+- Fix: the wells moved up so that every track reaching the bus has its own height; lvs passed.
+
+## Redrawn core: diffusions over 15 um from a tap
+- What: Magic's full rules found 76 latch-up errors (LU.2, LU.2.1, LU.3) on the first drawing of
+  the PMOS array, the pair and the en well, and KLayout one hvi spacing error at MSTC.
+- Cause: units turned so that their 20 um channels run along the rows put the middle of each row
+  more than 15 um from the ring; MSTC's hvi stood 0.5 um from the tap ring's.
+- Fix: a tap strip in every gap between rows (and in the channel of the PMOS array), with the row
+  pitches widened to fit them, and the start-up's tap ring moved to merge with MSTC's hvi.
