@@ -37,10 +37,16 @@ qr_buf keeps its inverting input as a port (qr_top ties it to the output) so tha
 phase-margin bench can break the loop.
 
 The core (generator, mirror, stack and pnp array) is drawn by layout/qr_core.tcl, a Magic
-script that places the kit's devices and routes them on m2 and m3. The stack's four p-wells
-and the generator's two (its SCM on en, the pair's cascodes on db) sit in deep n-wells tied to
-vbat. signoff/core.toml holds the drawn core to the kit's DRC, LVS against its schematic and
-extraction. The buffer stays schematic.
+script that places each matched group by hand as an array with dummies and wires each net group
+by its own short code on m2 and m3. Every PMOS on pg (the generator's five branches, the
+mirror's six legs and the start-up copy) stands in one array, one unit of each branch in every
+row and point-symmetric about its centre, with its cascodes in a row of their own. The
+generator's pair and sink are split into halves drawn common-centroid, M2G sits at the centre
+of the folded M1G strings in a compact p-well on en, and the stack and the pnp array keep their
+interdigitated, common-centroid placement with Q1 at the centroid of the N units. The stack's
+four p-wells and the generator's two (its SCM on en, the pair's cascodes on db) sit in deep
+n-wells tied to vbat. signoff/core.toml holds the drawn core to the kit's DRC, LVS against its
+schematic, extraction and a box of at most 50 000 um2. The buffer stays schematic.
 
 ![drawn core](doc/plots/core_layout.png)
 

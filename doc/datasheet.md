@@ -231,7 +231,7 @@ At 10 nA every device runs in weak or moderate inversion, where matching depends
 alone. Hence the long devices. Each mirror leg is four W2 L20 PMOS in series (160 um2 at i_f
 near 10, in series because the kit's devices are at most 20 um long) under a W8 L4 cascode
 in weak inversion, which needs only about four phi_t. The generator's pair and sink are W20 L20 units
-(400 um2), its SCM is one W4 L20 unit against two strings of nine, and the buffer's pair is
+(400 um2, drawn as two W10 L20 halves), its SCM is one W4 L20 unit against two strings of nine, and the buffer's pair is
 two W2.5 L20 in series with four W1 L20 PMOS in series as its load. Every ratio is a count of
 identical units, since the kit's narrow-width shift of VT moves a ratio of different widths.
 The mismatch sigma of VREF is 0.50 % over 300 samples, inside the specification's 1 %.
@@ -239,9 +239,24 @@ The mismatch sigma of VREF is 0.50 % over 300 samples, inside the specification'
 ## Layout
 
 The core (generator, mirror, stack and pnp array) is drawn by layout/qr_core.tcl, a Magic
-script, in a box of 650 by 210 um (136 311 um2, signoff/core.toml in the CI run). The mirror is at the top left, the stack
-and the pnp array below it, and the generator at the right. signoff/core.toml holds it to the
-kit's DRC, LVS against the schematic and extraction. The buffer is not drawn.
+script, in a box of 227 by 184 um (41 794 um2, signoff/core.toml in the CI run; its row
+core_area holds it to at most 50 000 um2). Each matched group is placed by hand:
+
+- The PMOS array at the top left holds every device on pg: the generator's branches A1..A3, B
+  and C, the mirror's legs i1..i4, iq and ib and the start-up copy, four rows of one unit of
+  each branch, rows 2 and 3 the mirror image of rows 0 and 1, so that every branch is
+  point-symmetric about the array's centre. A dummy ends every row, and the W8 L4 cascodes
+  stand in a row of their own under it.
+- The generator's pair (middle) draws MA1..MA3, MB and MS as two W10 L20 halves each, one
+  half in each row, the second row the mirror image of the first, with end dummies.
+- M1G's two strings of nine (right) are folded round M2G, which sits at their centre in one
+  compact p-well on en; the pair's cascodes have their own p-well on db beside it.
+- The stack (bottom left) keeps each stage interdigitated and common-centroid in its own
+  p-well, and the pnp array (bottom right) has Q1 exactly at the centroid of the N units.
+- The start-up's PMOS and NMOS stand in two small blocks above the pair.
+
+signoff/core.toml holds it to the kit's DRC, LVS against the schematic and extraction. The
+buffer is not drawn.
 
 ![the drawn core](plots/core_layout.png)
 
@@ -255,7 +270,5 @@ kit's DRC, LVS against the schematic and extraction. The buffer is not drawn.
 - The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
   only.
 - There is no trim yet.
-- The core is not yet drawn for matching: the generator and the mirror are placed as rows, not
-  as common-centroid arrays with dummies.
 - Supply ripple rectified through the deep n-well couplings of the drawn core has no bench
   yet.
