@@ -289,6 +289,12 @@ the schematic buffer).
    * - L1
      - The generator and the mirror are placed by a netlist-driven row router, not for matching.
      - serious
-     - Not built yet: the core redrawn for matching is the layout's work.
-     - core_area and the layout's matching row (the layout's work)
-     - open
+     - layout/qr_core.tcl places each matched group by hand: one PMOS array on pg with a unit
+       of every branch in each row, point-symmetric, end dummies and the cascodes in their own
+       row; the pair and sink as W10 L20 halves, common-centroid; M2G at the centre of the
+       folded M1G strings in a compact en p-well. No procedure places or routes a netlist.
+     - lvs, drc and the row core_area (at most 50 000 um2) in signoff/core.toml; every row of
+       signoff/quotaref.toml on the new extraction
+     - met in the CI run of commit 1f31b62 (2026-12-25, 20:38 UTC): lvs match, zero drc
+       errors, 41 794 um2; every locked row met. Mismatch simulation sees no gradient, so the
+       placement's benefit is not itself simulated.

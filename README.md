@@ -53,7 +53,7 @@ schematic, extraction and a box of at most 50 000 um2. The buffer stays schemati
 ## Results
 
 Every figure below is from `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of
-commit 220837d on a clean clone with an empty HOME, 2026-12-25, 18:50 UTC. The table is the one
+commit 1f31b62 on a clean clone with an empty HOME, 2026-12-25, 20:38 UTC. The table is the one
 that run writes to build/signoff/quotaref/spec/table.md, copied here with the Status column
 naming the netlists (signoff's own column says "on the schematic" because the buffer is
 schematic). The core is the **extracted** layout (qr_core from layout/qr_core.tcl, capacitance
@@ -63,51 +63,51 @@ the `at` point) of the worst value. Verdict of that run: SIGNOFF PASS, with the 
 faults caught (buffer_tail_cut by startup, startup_injector_limit by startup_peak,
 generator_n_units by model_tc). `signoff run signoff/core.toml` in the same run: SIGNOFF PASS
 (zero DRC errors in the kit's KLayout deck and Magic's rules, LVS match, extraction, the
-generator's start-up on the extracted core 0.58..0.86 ms, bounding box 136 311 um2, the faults
-layout_injector_gate caught by lvs and no_startup by core_igen_startup). The whole CI run took
-4 min 1 s on 8 cores.
+generator's start-up on the extracted core 0.66..0.83 ms, bounding box 41 794 um2 against the
+row core_area's 50 000, the faults layout_injector_gate caught by lvs and no_startup by
+core_igen_startup). The whole CI run took 4 min 41 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2512 | V | tt | 1.2512 | 1.2512 | met (extracted core, schematic buffer) |
 | Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.2574 | V | ss_cold temp=0 vdd=3.6 | 1.2402 | 1.2574 | met (extracted core, schematic buffer) |
-| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.183 | ppm/C | ff_hot | 33.646 | 53.183 | met (extracted core, schematic buffer) |
-| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0038501 |  | tt, sigma/mean of 30 samples | 0.0038501 | 0.0038501 | met (extracted core, schematic buffer) |
-| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.62 | nA | tt | 166.62 | 166.62 | met (extracted core, schematic buffer) |
+| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.193 | ppm/C | ff_hot | 33.653 | 53.193 | met (extracted core, schematic buffer) |
+| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0043511 |  | tt, sigma/mean of 30 samples | 0.0043511 | 0.0043511 | met (extracted core, schematic buffer) |
+| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.63 | nA | tt | 166.63 | 166.63 | met (extracted core, schematic buffer) |
 | Line regulation, 2.5 to 3.6 V | at most 1 | 0.10539 | %/V | sf_cold | 0.10002 | 0.10539 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load | at least 35 | 56.479 | dB | sf_cold | 56.479 | 60.178 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.82721 | ms | ss_cold vdd=3.6 | 0.49177 | 0.82721 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 64.2 | deg | ff_hot cload=1e-12 | 64.2 | 88.265 | met (extracted core, schematic buffer) |
-| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.86073 | ms | ss_cold vdd=2.5 | 0.57483 | 0.86073 | met (extracted core) |
+| PSRR at 100 Hz with a 20 pF load | at least 35 | 56.224 | dB | sf_cold | 56.224 | 59.924 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.80825 | ms | ss_cold vdd=2.5 | 0.47921 | 0.80825 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 63.898 | deg | ff_hot cload=1e-12 | 63.898 | 88.265 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.82568 | ms | ss_cold vdd=2.5 | 0.65919 | 0.82568 | met (extracted core) |
 | Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1112 | mV | tt | 0.1112 | 0.1112 | met (model against extracted core, schematic buffer) |
-| Temperature coefficient at typical (stretch) | at most 50 | 42.225 | ppm/C | tt | 42.225 | 42.225 | met (extracted core, schematic buffer; stretch) |
-| Total supply current at typical (stretch) | at most 150 | 166.62 | nA | tt | 166.62 | 166.62 | missed (extracted core, schematic buffer; stretch) |
-| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.3344 | ms | sf_cold vdd=2.5 | 4.812 | 8.3344 | met (extracted core) |
-| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5881 | ms | fs_cold vdd=2.5 | 2.1593 | 2.5881 | met (extracted core) |
-| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5181 | ms | fs_cold vdd=2.5 | 4.3057 | 4.5181 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value on a 10 us supply ramp into 20 pF | at most 5 | 0.60819 | % | ff_hot vdd=2.5 | 0.028116 | 0.60819 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value on a 10 us supply ramp into 20 pF, at both temperature ends | at most 5 | 0.60819 | % | ff_hot temp=70 vdd=2.5 | 0.028116 | 0.60819 | met (extracted core, schematic buffer) |
-| VREF's peak over its value before a brown-out from the supply to 0.3 V for 1 ms and back | at most 5 | 2.378 | % | ff_hot vdd=2.5 | 0.467 | 2.378 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 5 | 3.2351 | % | sf_cold vdd=2.5 vfrom=3.6 | 3.0346 | 3.2351 | met (extracted core, schematic buffer) |
-| VREF back within 1 % of its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 1 | 0.34028 | ms | ss_cold vdd=2.5 vfrom=3.6 | 0.30586 | 0.34028 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 5 | 2.1475 | % | ff_hot vdd=3.6 vfrom=2.5 | 1.6086 | 2.1475 | met (extracted core, schematic buffer) |
-| VREF back within 1 % of its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 1 | 0.056223 | ms | ff_hot vdd=3.6 vfrom=2.5 | 0.049403 | 0.056223 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from a 2.0 V plateau | at most 5 | 2.6246 | % | ff_hot vdd=3.6 vfrom=2.0 | 3.7406e-05 | 2.6246 | met (extracted core, schematic buffer) |
-| VREF back within 1 % of its final value after a 10 us supply step from a 2.0 V plateau | at most 1 | 0.19614 | ms | tt vdd=3.6 vfrom=2.0 | 0 | 0.19614 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.82721 | ms | ss_cold temp=0 vdd=3.6 | 0.49177 | 0.82721 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.774 | deg | ff_hot cload=1e-12 temp=0 | 63.774 | 88.29 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.479 | dB | sf_cold temp=0 | 56.479 | 60.272 | met (extracted core, schematic buffer) |
-| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10539 | %/V | sf_cold temp=0 | 0.098721 | 0.10539 | met (extracted core, schematic buffer) |
+| Temperature coefficient at typical (stretch) | at most 50 | 42.233 | ppm/C | tt | 42.233 | 42.233 | met (extracted core, schematic buffer; stretch) |
+| Total supply current at typical (stretch) | at most 150 | 166.63 | nA | tt | 166.63 | 166.63 | missed (extracted core, schematic buffer; stretch) |
+| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.3752 | ms | sf_cold vdd=2.5 | 4.8943 | 8.3752 | met (extracted core) |
+| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5888 | ms | fs_cold vdd=2.5 | 2.4645 | 2.5888 | met (extracted core) |
+| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5141 | ms | ff_hot vdd=3.6 | 4.3444 | 4.5141 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF | at most 5 | 0.68793 | % | ff_hot vdd=3.6 | 0.082217 | 0.68793 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF, at both temperature ends | at most 5 | 0.68793 | % | ff_hot temp=70 vdd=3.6 | 0.082217 | 0.68793 | met (extracted core, schematic buffer) |
+| VREF's peak over its value before a brown-out from the supply to 0.3 V for 1 ms and back | at most 5 | 3.0767 | % | ff_hot vdd=3.6 | 0.88323 | 3.0767 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 5 | 1.3217 | % | sf_cold vdd=2.5 vfrom=3.6 | 1.216 | 1.3217 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 1 | 0.21565 | ms | ss_cold vdd=2.5 vfrom=3.6 | 0.18705 | 0.21565 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 5 | 1.6587 | % | ff_hot vdd=3.6 vfrom=2.5 | 1.1595 | 1.6587 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 1 | 0.02849 | ms | ff_hot vdd=3.6 vfrom=2.5 | 0.016278 | 0.02849 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from a 2.0 V plateau | at most 5 | 2.5799 | % | ff_hot vdd=3.6 vfrom=2.0 | 5.3508e-07 | 2.5799 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from a 2.0 V plateau | at most 1 | 0.27199 | ms | fs_cold vdd=3.6 vfrom=2.0 | 0 | 0.27199 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.80825 | ms | ss_cold temp=0 vdd=2.5 | 0.47921 | 0.80825 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.46 | deg | ff_hot cload=1e-12 temp=0 | 63.46 | 88.29 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 56.224 | dB | sf_cold temp=0 | 56.224 | 59.944 | met (extracted core, schematic buffer) |
+| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10539 | %/V | sf_cold temp=0 | 0.098716 | 0.10539 | met (extracted core, schematic buffer) |
 | Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1112 | mV | tt | 0.0878 | 0.1112 | met (model against extracted core, schematic buffer) |
 | Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.2561 | V | ss_cold | 1.2417 | 1.2561 | met (model, fitted to block simulations) |
-| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.836 | ppm/C | ff_hot | 32.632 | 52.836 | met (model, fitted to block simulations) |
-| Output resistance of VREF from a DC load of plus and minus 2 nA | at most 10 | 3.2123 | MOhm | ss_cold | 3.1655 | 3.2123 | met (extracted core, schematic buffer) |
-| VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
-| VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.015246 | % | ff_hot temp=0 vdd=3.6 | 0 | 0.015246 | met (extracted core, schematic buffer) |
+| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.847 | ppm/C | ff_hot | 32.64 | 52.847 | met (model, fitted to block simulations) |
+| Output resistance of VREF from a DC load of plus and minus 2 nA | at most 10 | 3.212 | MOhm | ss_cold | 3.1653 | 3.212 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.042529 | % | ff_hot temp=0 vdd=3.6 | 7.9619e-05 | 0.042529 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.042529 | % | ff_hot temp=0 vdd=3.6 | 7.9619e-05 | 0.042529 | met (extracted core, schematic buffer) |
 
-VREF rises with little overshoot. Its peak over its final value is 0.03..0.61 % on the 10 us ramp
-at every corner, both supply ends and both temperature ends, 0.47..2.38 % after the 0.3 V
-brown-out and at most 3.24 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
+VREF rises with little overshoot. Its peak over its final value is 0.08..0.69 % on the 10 us ramp
+at every corner, both supply ends and both temperature ends, 0.88..3.08 % after the 0.3 V
+brown-out and at most 2.58 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
 2.0 V plateau), all from the CI run above. The start-up that does this is described in
 doc/datasheet.md ("Start-up"), and the recorded attempts that led to it are
 doc/attempts/overshoot-1..3.md.
@@ -117,18 +117,15 @@ operating point from the circuit's own start-up at the same corner, supply, temp
 sample, and give no figure unless the injectors are off and I0 is within its band. The rows
 wrong_state_free and wrong_state_seeded start a transient from the operating point found with
 no nodesets, from the dead state and from fixed 27 C nodesets, and VREF returns to within
-0.015 % of its live value at every corner. The broken-loop record (doc/runs/broken_loop.txt)
+0.043 % of its live value at every corner. The broken-loop record (doc/runs/broken_loop.txt)
 finds a single equilibrium of the generator's loop at each of the five corners, with the
 injectors off.
 
 Not met: the stretch supply current (167 nA against 150 nA), and the generator's own current
-mismatch against its budget (signoff/pending, igen_sigma). The current verdict is the same:
-the CI run of commit 49aabb8 (qr_igen redrawn with an identical netlist, and the documents),
-2026-12-25, 19:00 UTC, gave SIGNOFF PASS for both configurations with the same table.
-signoff/pending holds igen_sigma, the one figure not met, and three parts not built yet: the
-generator and mirror drawn by hand for matching (core_matching, their rows are still placed by
-a netlist-driven row router in layout/qr_core.tcl), a supply-ripple bench (ripple) and the trim
-(trim).
+mismatch against its budget (signoff/pending, igen_sigma; doc/attempts/igen_sigma-2.md meets it
+on the schematic with 320 um2 branch units, not yet drawn). signoff/pending holds igen_sigma,
+the one figure not met, and two parts not built yet: a supply-ripple bench (ripple) and the
+trim (trim).
 
 Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
 outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples
