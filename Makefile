@@ -7,8 +7,8 @@ PYTHON   ?= python3
 # The configurations: every signoff/*.toml but the locked limits, which quotaref.toml includes.
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout test pytest signoff crossings main sims plots clean \
-        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps run-broken_loop run-tc_heldout
+.PHONY: all deps netlists layout pw2dn test pytest signoff crossings main sims plots clean \
+        records run-mc300 run-model_grid run-noise run-psrr_sweep run-ramps run-broken_loop run-tc_heldout run-ripple_sweep
 
 all: netlists
 
@@ -28,6 +28,10 @@ build/layout/qr_core.gds: layout/qr_core.tcl
 	  layout/qr_core.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
 	@test -s $@ || { echo "layout $@ not written"; exit 1; }
 
+# the p-well junctions the extraction misses, from the layout's well file (commit the include)
+pw2dn: build/layout/qr_core.gds
+	$(PYTHON) tools/pw2dn.py build/layout/qr_core.wells benches/pw2dn.inc
+
 # xschem exits 1 with no netlist when HOME has no .xschem folder: make it first.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -36,8 +40,9 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "netlist $@ not written"; exit 1; }
 
 # The tests (README, "Tests"): netlists from source, pytest, then `signoff run` whole on each
-# configuration in signoff/, then the pending list. The exit status is signoff's.
-test: deps netlists pytest signoff
+# configuration in signoff/, then the pending list. The exit status is signoff's. The layout comes
+# before pytest, which compares benches/pw2dn.inc with the layout's well file.
+test: deps netlists layout pytest signoff
 
 # the Python packages the tests and plots use
 deps:
@@ -79,7 +84,8 @@ plots: netlists layout
 
 # The long records, run outside CI, each into doc/runs/ with its command (tools/record.py).
 RECORD := $(PYTHON) tools/record.py
-records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300 run-tc_heldout run-broken_loop
+records: run-model_grid run-noise run-psrr_sweep run-ramps run-mc300 run-tc_heldout run-broken_loop \
+         run-ripple_sweep
 
 run-mc300: netlists layout
 	$(RECORD) mc300 "signoff/quotaref.toml op --corner tt --samples 300 -j 4" \
@@ -102,6 +108,10 @@ run-psrr_sweep: netlists layout
 run-ramps: netlists layout
 	$(RECORD) ramps "signoff/records/records.toml ramp --corner tt -j 3 --at tramp=1e-4,1e-3,0.1 --at vdd=2.5,3.0,3.6" \
 	  $(PYTHON) tools/records.py ramps build/records/ramps.log build/records/ramps/spec/ramp
+
+run-ripple_sweep: netlists layout
+	$(RECORD) ripple_sweep "signoff/records/records.toml ripple_sweep --corner tt -j 1" \
+	  $(PYTHON) tools/records.py ripple_sweep build/records/ripple_sweep.log build/records/ripple_sweep/spec/ripple_sweep
 
 # tc over samples of another seed base than the rows' own (seeds 70001..70030)
 run-tc_heldout: netlists layout

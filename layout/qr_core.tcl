@@ -703,7 +703,8 @@ proc qr_gm {} {
 
 # the start-up: injectors MINJ (into ns) and MINJG (into ng) on ub, the cascode bias MT on
 # pc, the release inverters MUP/MUN/MUD and MUPB/MUNB with MCK, the hold MSTC and the
-# diode string MD1..MD5 on st; PMOS above, NMOS below, their nets on tracks between
+# diode string MD1..MD5 on st, and the deep n-wells' bias MDN (on ub) and MD (a diode) on dn;
+# PMOS above, NMOS below, their nets on tracks between
 proc qr_start {} {
     new_cell qr_start
     set p20 [mos_cell pfet 0.5 20 top]
@@ -721,6 +722,8 @@ proc qr_start {} {
     set mup [vmos $p4 mup 39.6 0.0]
     set mupb [vmos $p4 mupb 41.6 0.0]
     set mck [mos $pcap mck 49.0 -1.0]
+    set mdd [vmos $p20 mdd 57.0 0.0]
+    set mdn [vmos [mos_cell pfet 2 2 top] mdn 59.5 0.0]
 
     set y_ring [expr {[dict get $p20 l] / 2.0 + 0.145 + 1.2}]
     set y_tracks [expr {-$y_ring - 1.65}]
@@ -731,6 +734,7 @@ proc qr_start {} {
     }
     set y_up(ns) [expr {$y_ring + 1.6}]
     set y_up(ng) [expr {$y_up(ns) + 0.8}]
+    set y_up(dn) [expr {$y_up(ng) + 0.8}]
 
     # vbat on the first unit of each string, the inverters' sources and MCK
     foreach t [list [lindex $minj 0] [lindex $minjg 0] [lindex $mt 0] $mup $mupb] {
@@ -774,9 +778,20 @@ proc qr_start {} {
     bar metal2 [dict get $mck x] [dict get $mck gate_y] $x_u [dict get $mck gate_y]
     stub $x_u [dict get $mck gate_y] $y(u)
 
+    # dn: MD a diode from vbat, MDN from vbat with its gate on ub
+    foreach t [list $mdd $mdn] {
+        ear [dict get $t x] [dict get $t bottom] [expr {-$y_ring}]
+        via1 [dict get $t x] [dict get $t top]
+        bar metal2 [dict get $t x] [dict get $t top] [dict get $t x] $y_up(dn)
+        via2 [dict get $t x] $y_up(dn)
+    }
+    tie_gate $mdd top
+    via1 [dict get $mdn gate] 0.0
+    stub [dict get $mdn gate] 0.0 $y(ub)
+
     # n-tap ring and well
     set x1 -2.0
-    set x2 56.0
+    set x2 62.0
     set ntap [ring mvnsubdiff mvnsubdiffcont [expr {$x1 - 0.205}] [expr {-$y_ring - 0.205}] \
                   [expr {$x2 + 0.205}] [expr {$y_ring + 0.205}] 1]
     rect nwell [expr {$x1 - 0.6}] [expr {-$y_ring - 0.6}] [expr {$x2 + 0.6}] [expr {$y_ring + 0.6}]
@@ -825,12 +840,12 @@ proc qr_start {} {
     set xa [expr {$x1 - 1.5}]
     set xb [expr {$x2 + 1.5}]
     foreach net {ub pc ct u st} {track $xa $xb $y($net)}
-    foreach net {ns ng} {track $xa $xb $y_up($net)}
+    foreach net {ns ng dn} {track $xa $xb $y_up($net)}
     set pins [list vbat [list [dict get $ntap x1] [dict get $ntap y2]] vbat/top [list 45.0 [dict get $ntap y2]] \
                   vss [list [dict get $ptap x1] [dict get $ptap y1]]]
     foreach net {pc ct st} {lappend pins $net [list $xa $y($net)] $net/right [list $xb $y($net)]}
-    foreach net {ns ng} {lappend pins $net [list $xa $y_up($net)] $net/right [list $xb $y_up($net)]}
-    return [list well [list $xa [expr {$y_pring_bottom - 1.0}] $xb [expr {$y_up(ng) + 1.0}]] pins $pins]
+    foreach net {ns ng dn} {lappend pins $net [list $xa $y_up($net)] $net/right [list $xb $y_up($net)]}
+    return [list well [list $xa [expr {$y_pring_bottom - 1.0}] $xb [expr {$y_up(dn) + 1.0}]] pins $pins]
 }
 
 # SCM stack: each stage in its own p-well tapped to s_k, the four p-wells in one deep n-well
@@ -908,7 +923,7 @@ proc qr_scm {} {
         stub $x_link($k) $y_xnode($k) $y_snode([expr {$k + 1}])
     }
 
-    # deep n-well with its n-well ring on vbat
+    # deep n-well with its n-well ring on dn
     set px1 [lindex $wells 0]
     set py1 [lindex $wells 1]
     set px2 [lindex $wells 2]
@@ -939,7 +954,7 @@ proc qr_scm {} {
     }
     bar metal2 $x_link(4) $y_xnode(4) $x_link(4) $top
     bar metal2 $x_tap(1) $y_snode(1) $x_tap(1) $bottom
-    pin vbat metal1 [dict get $r x1] [dict get $r y1] 1
+    pin dn metal1 [dict get $r x1] [dict get $r y1] 1
     for {set k 1} {$k <= 4} {incr k} {
         pin i$k metal2 $x_pin($k) $top [expr {$k + 1}]
     }
@@ -947,12 +962,16 @@ proc qr_scm {} {
     pin vptat metal2 $x_link(4) $top 7
 
     set pins [list vptat [list $x_link(4) $top] bot [list $x_tap(1) $bottom] \
-                  vbat [list [expr {($dx1 + $dx2) / 2.0}] [expr {$dy2 - 0.605}]]]
+                  dn [list [expr {($dx1 + $dx2) / 2.0}] [expr {$dy2 - 0.605}]]]
     for {set k 1} {$k <= 4} {incr k} {
         lappend pins i$k [list $x_pin($k) $top]
     }
+    set pwells {}
+    foreach {a b c d} $wells net {bot xscm_x1 xscm_x2 xscm_x3} {
+        lappend pwells [list $net [expr {($c - $a) * ($d - $b)}] [expr {2 * (($c - $a) + ($d - $b))}]]
+    }
     return [list well [list [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] \
-                           [expr {$dy2 + 0.4}]] pins $pins]
+                           [expr {$dy2 + 0.4}]] pins $pins pwells $pwells]
 }
 
 # pnp array with Q1 (e1) amid the N units (en), the stack's QE (e) below them and a ring
@@ -1232,23 +1251,37 @@ proc qr_core {scm pnp parray pair start gm} {
     track $xp $xg $y_en_over
     riser $xp $yp $y_en_over
 
-    # vbat over the top, down onto each n-well ring and the deep n-wells
+    # vbat over the top, down onto each n-well ring
     set y_vbat [expr {[lindex [dict get $parray well] 3] + 2.0}]
     track $edge [lindex [dict get $gm well] 2] $y_vbat
     lassign [at $parray vbat] xr yr
-    set drops [list [list [expr {$xr + 10.0}] $yr] [at $start vbat/top] [at $gm dnw]]
+    set drops [list [list [expr {$xr + 10.0}] $yr] [at $start vbat/top]]
     foreach drop $drops {
         lassign $drop xd yd
         via1 $xd $yd
         via2 $xd $y_vbat
         bar metal2 $xd $yd $xd $y_vbat
     }
+
+    # dn from the start-up to both deep n-well rings: right over the bus to the en well's,
+    # left and down the left bus, under the PMOS array to the stack's
+    lassign [at $gm dnw] xd yd
+    lassign [at $start dn/right] xs ys
+    track $xs $xd $ys
+    via2 $xd $ys
+    bar metal2 $xd $yd $xd $ys
+    via1 $xd $yd
+    set xl(dn) 85.9
+    set y_dn 53.0
+    reach [at $start dn] $xl(dn)
+    bar metal2 $xl(dn) $y_dn $xl(dn) [lindex [at $start dn] 1]
+    via2 $xl(dn) $y_dn
     set xs 75.9
-    set ys [lindex [at $scm vbat] 1]
-    set yr [lindex [at $parray vbat/bottom] 1]
+    set ys [lindex [at $scm dn] 1]
+    track $xs $xl(dn) $y_dn
     via1 $xs $ys
-    bar metal2 $xs $ys $xs $yr
-    via1 $xs $yr
+    bar metal2 $xs $ys $xs $y_dn
+    via2 $xs $y_dn
 
     # vss: the pnp's ring, the pair's and the start-up's rings, and a guard round the stack
     lassign [dict get $scm well] x1 y1 x2 y2
@@ -1279,6 +1312,7 @@ proc qr_core {scm pnp parray pair start gm} {
         name_at $net metal3 [expr {$xt + 1.0}] $yt
     }
     name_at e1 metal3 [expr {$x_e1 + 1.0}] $y_e1
+    name_at dn metal3 [expr {$xl(dn) - 1.0}] $y_dn
     name_at en metal3 [expr {$xp + 1.0}] $y_en_over
     name_at bot metal3 [expr {$x_iq - 1.0}] $y_bot
 }
@@ -1295,6 +1329,18 @@ if {[catch {
     }
     qr_core {*}$blocks
     gds write qr_core.gds
+
+    # p-well islands in the deep n-wells: net, area (um2), perimeter (um)
+    set out [open qr_core.wells w]
+    puts $out "dnwell dn"
+    foreach block $blocks {
+        if {![dict exists $block pwells]} continue
+        foreach island [dict get $block pwells] {
+            lassign $island net area perimeter
+            puts $out [format "pwell %s %.2f %.2f" $net $area $perimeter]
+        }
+    }
+    close $out
     foreach cell [list {*}$devices {*}$cells qr_core] {
         load $cell
         save $cell

@@ -111,11 +111,11 @@ SCM_WHY = [
 def scm():
     sheet = Sheet("qr_scm: four self-cascode MOSFET PTAT stages on the pnp emitter", [
         GENERATED,
-        "each stage in its own p-well (bulk on the source of its M1) over one deep n-well on vbat:",
+        "each stage in its own p-well (bulk on the source of its M1) over one deep n-well on dn, the generator's quiet bias:",
         "with the bulks on vss the top gate would need 2.6 V",
     ])
-    for i, port in enumerate(["vbat", "i1", "i2", "i3", "i4", "bot", "vptat"]):
-        kind = "iopin" if port in ("vbat", "bot") else ("ipin" if port.startswith("i") else "opin")
+    for i, port in enumerate(["dn", "i1", "i2", "i3", "i4", "bot", "vptat"]):
+        kind = "iopin" if port in ("dn", "bot") else ("ipin" if port.startswith("i") else "opin")
         sheet.port(kind, port, -300, -300 + 40 * i)
     w, l, unit_note = SCM_UNIT
     for k in range(4):

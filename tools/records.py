@@ -317,6 +317,30 @@ def psrr(args):
     return out, failed
 
 
+# ripple against amplitude and frequency
+
+RIPPLE_MVPP = (25, 50, 100)
+RIPPLE_FREQS = (("100 kHz", "100e3"), ("200 kHz", "200e3"), ("500 kHz", "500e3"), ("1 MHz", "1e6"))
+
+
+def ripple_sweep(args):
+    rows = []
+    for mvpp in RIPPLE_MVPP:
+        for label, freq in RIPPLE_FREQS:
+            for what, name in (("mean shift", "shift"), ("ripple, peak to peak", "pp")):
+                rows.append((f"{what}, {mvpp} mV pp at {label}", f"{name}_{mvpp}mvpp_{freq}_mv",
+                             four_digits, "mV"))
+    folder, out, failed, more = tt_run(
+        args, "ripple_sweep",
+        f"VREF under sine ripple on the supply at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
+        "20 pF load, with the p-well junctions the extraction misses (benches/ripple_sweep.sp, "
+        "benches/pw2dn.inc). Each run starts from the seeded live state, holds the supply for "
+        "50 us, then rides the ripple through 10 ohm for 1.2 ms at 50 points a period and "
+        "reltol 1e-5; the shift is the mean of the last 100 us against the 50 us before.",
+        rows)
+    return out, failed
+
+
 # ramps
 
 def ramps(args):
@@ -507,7 +531,8 @@ def tc_heldout(args):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="tools/records.py",
                                      description="Summary of a record from `signoff sim` output.")
-    parser.add_argument("record", choices=["noise", "psrr", "ramps", "mc300", "tc_heldout"])
+    parser.add_argument("record", choices=["noise", "psrr", "ramps", "mc300", "tc_heldout",
+                                           "ripple_sweep"])
     parser.add_argument("log", help="the stdout of signoff sim")
     parser.add_argument("runs", help="the bench's run folder, OUT/spec/BENCH")
     parser.add_argument("--csv", help="write the curve (psrr) or the samples (mc300) here")
@@ -522,7 +547,7 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     make = {"noise": noise, "psrr": psrr, "ramps": ramps, "mc300": mc300,
-            "tc_heldout": tc_heldout}[args.record]
+            "tc_heldout": tc_heldout, "ripple_sweep": ripple_sweep}[args.record]
     status = 0
     try:
         out, failed = make(args)

@@ -78,6 +78,15 @@ over the corners, enough to
 turn on MA, MB and MS
 under a tenth of what one
 W0.5 L8 gave (1.6..5.2 uA)} 2610 -470 0 0 0.2 0.2 {}
+T {MDN, W2 L2 on ub, holds dn at vbat
+while the injectors are on, from the
+supply's ramp through the generator's
+start, so no p-well leads its deep n-well
+MD, W0.5 L20 diode from vbat: then dn
+sits a weak-inversion VSG under vbat at
+the wells' leakage, gigaohms to ripple
+on vbat; a downward step leaves dn up,
+with MD cut off} 3320 -1100 0 0 0.2 0.2 {}
 T {MINJ1..MINJ12, twelve W0.5 L20
 in series (L240) give ns only a little
 so x stays low and MB conducts} 2880 -80 0 0 0.2 0.2 {}
@@ -382,6 +391,7 @@ C {devices/opin.sym} -400 -1000 0 1 {name=p3 lab=pg}
 C {devices/opin.sym} -400 -740 0 1 {name=p4 lab=pc}
 C {devices/iopin.sym} -400 -320 0 1 {name=p5 lab=e1}
 C {devices/iopin.sym} 880 400 0 1 {name=p6 lab=en}
+C {devices/iopin.sym} 3400 -820 0 0 {name=p7 lab=dn}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -1040 0 0 {name=MPA1_1 W=2 L=20 body=vbat nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -960 0 0 {name=MPA1_2 W=2 L=20 body=vbat nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -880 0 0 {name=MPA1_3 W=2 L=20 body=vbat nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -510,3 +520,11 @@ C {devices/lab_pin.sym} 2320 -510 0 0 {name=l10 lab=u}
 C {devices/lab_pin.sym} 2580 -510 0 0 {name=l11 lab=ub}
 C {devices/lab_pin.sym} 2620 -580 0 1 {name=l12 lab=ng}
 C {devices/lab_pin.sym} 2860 -100 0 1 {name=l13 lab=ns}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3200 -1040 0 0 {name=MDN W=2 L=2 body=vbat nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3200 -880 0 0 {name=MD W=0.5 L=20 body=vbat nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -1070 0 1 {name=l201 lab=vbat}
+C {devices/lab_pin.sym} 3180 -1040 0 0 {name=l202 lab=ub}
+C {devices/lab_pin.sym} 3220 -1010 0 1 {name=l203 lab=dn}
+C {devices/lab_pin.sym} 3220 -910 0 1 {name=l204 lab=vbat}
+C {devices/lab_pin.sym} 3180 -880 0 0 {name=l205 lab=dn}
+C {devices/lab_pin.sym} 3220 -850 0 1 {name=l206 lab=dn}

@@ -4,7 +4,7 @@
 
 vsup vs 0 dc {vdd} pwl(0 0 10u {vdd})
 rsrc vs vbat 10
-xigen vbat 0 pg pc e1 en qr_igen
+xigen vbat 0 pg pc e1 en dn qr_igen
 xpnp 0 e1 en 0 qr_pnp
 xmir vbat pg pc i1 i2 i3 i4 iq ib qr_mirror
 

@@ -9,7 +9,7 @@
 .option gmin=1e-15 abstol=1e-15
 
 vsup vbat 0 {vdd}
-xigen vbat 0 pg pc e1 en ret qr_igen_open
+xigen vbat 0 pg pc e1 en dn ret qr_igen_open
 xpnp 0 e1 en 0 qr_pnp
 xmir vbat pg pc i1 i2 i3 i4 iq ib qr_mirror
 

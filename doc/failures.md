@@ -247,3 +247,20 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   more than 15 um from the ring; MSTC's hvi stood 0.5 um from the tap ring's.
 - Fix: a tap strip in every gap between rows (and in the channel of the PMOS array), with the row
   pitches widened to fit them, and the start-up's tap ring moved to merge with MSTC's hvi.
+
+## Ripple bench: a shift that was the time step's
+- What: the ripple bench at 20 points a period read -0.95 mV of mean shift at 1 MHz and tt on
+  the core with its deep n-wells on dn, 5 % under the row's limit, and +0.04..-0.35 mV at the
+  other corners.
+- Cause: integration error in the generator's current. At 20 to 100 points a period with
+  reltol 1e-4 the same run read anything from -0.95 to +0.33 mV (doc/attempts/ripple-4.md).
+- Fix: each ripple run sets reltol 1e-5 and 50 points a period (benches/ripple_run.ctl); runs at
+  20 to 60 points then agree within about 0.05 mV.
+
+## Deep n-wells on a filtered node: the p-wells lead it at start-up
+- What: with the deep n-wells on dn behind a diode from vbat (doc/attempts/ripple-2.md), the
+  stack's p-wells led dn by up to 0.18 V for 20 us when the generator started at 2.5 V.
+- Cause: the diode charges dn only to a threshold under vbat, while the legs lift x1..x3 to
+  within 0.5 V of vbat during the generator's start.
+- Fix: MDN, a PMOS from vbat to dn with its gate on the injectors' ub, holds dn at vbat until the
+  release; the rows dn_margin_* judge dn against every p-well.
