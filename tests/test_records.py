@@ -293,3 +293,43 @@ def test_heldout_rows_own_seeds_are_refused(tmp_path):
     log, runs = heldout(tmp_path, first=1)
     result = run("tc_heldout", log, runs, "--samples", 3, "--first", 70001)
     assert result.returncode == 2 and "outside 70001..70003" in result.stderr
+
+
+# ripple_sweep: figures from the run's echo lines, since signoff's result line is cut short
+
+def ripple_log(skip=None):
+    lines = []
+    for mvpp in (25, 50, 100):
+        for freq in ("100e3", "200e3", "500e3", "1e6"):
+            for kind, value in (("shift", mvpp / 100), ("pp", mvpp / 1000)):
+                name = f"{kind}_{mvpp}mvpp_{freq}_mv"
+                if name != skip:
+                    lines.append(f"{name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def ripple_folder(tmp_path, log, cells=CELLS):
+    runs = tmp_path / "spec" / "ripple_sweep"
+    write(runs / "tt" / "run.log", log)
+    write(runs / "tt" / "cells.spice", cells)
+    sim = write(tmp_path / "sim.log", "ripple_sweep tt: i0_na=10.4, shift_25mvpp_100e3_mv=0.25 and 47 more\n")
+    return sim, runs
+
+
+def test_ripple_sweep_tables(tmp_path):
+    sim, runs = ripple_folder(tmp_path, ripple_log())
+    result = run("ripple_sweep", sim, runs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row(result.stdout, "100") == ["100", "1", "1", "1", "1"]
+    assert row(result.stdout, "25")[1:] == ["0.25"] * 4
+
+
+@pytest.mark.parametrize("log,cells", [
+    (ripple_log(skip="pp_50mvpp_500e3_mv"), CELLS),
+    (ripple_log() + "Error: measure shift failed\n", CELLS),
+    (ripple_log(), SCHEMATIC_CELLS),
+])
+def test_ripple_sweep_missing_or_failed(tmp_path, log, cells):
+    sim, runs = ripple_folder(tmp_path, log, cells)
+    result = run("ripple_sweep", sim, runs)
+    assert result.returncode == 1 and "FAILED" in result.stdout

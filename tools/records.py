@@ -324,20 +324,42 @@ RIPPLE_FREQS = (("100 kHz", "100e3"), ("200 kHz", "200e3"), ("500 kHz", "500e3")
 
 
 def ripple_sweep(args):
-    rows = []
+    """signoff's result line holds only the first figures of this bench, so the figures are
+    read from the run's own echo lines in its run.log."""
+    folder = Path(args.runs) / "tt"
+    out = [f"VREF under sine ripple on the supply at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
+           "20 pF load, with the p-well junctions the extraction misses (benches/ripple_sweep.sp, "
+           "benches/pw2dn.inc). Each run starts from the seeded live state, holds the supply for "
+           "50 us, then rides the ripple through 10 ohm for 1.2 ms at 50 points a period and "
+           "reltol 1e-5; the shift is the mean of the last 100 us against the 50 us before, "
+           "the ripple VREF's peak to peak over those 100 us.", ""]
+    failed = []
+    try:
+        text = (folder / "run.log").read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        return out, [f"cannot read {folder / 'run.log'}: {e}"]
+    if ERROR.search(text):
+        failed.append(f"{folder / 'run.log'} holds an ngspice error")
+    values = {name: value for name, value in ECHO.findall(text)}
+    shifts, ripples = [], []
     for mvpp in RIPPLE_MVPP:
-        for label, freq in RIPPLE_FREQS:
-            for what, name in (("mean shift", "shift"), ("ripple, peak to peak", "pp")):
-                rows.append((f"{what}, {mvpp} mV pp at {label}", f"{name}_{mvpp}mvpp_{freq}_mv",
-                             four_digits, "mV"))
-    folder, out, failed, more = tt_run(
-        args, "ripple_sweep",
-        f"VREF under sine ripple on the supply at typical (tt, 3.0 V, 27 C), {EXTRACTED}, "
-        "20 pF load, with the p-well junctions the extraction misses (benches/ripple_sweep.sp, "
-        "benches/pw2dn.inc). Each run starts from the seeded live state, holds the supply for "
-        "50 us, then rides the ripple through 10 ohm for 1.2 ms at 50 points a period and "
-        "reltol 1e-5; the shift is the mean of the last 100 us against the 50 us before.",
-        rows)
+        shift_row, pp_row = [f"{mvpp}"], [f"{mvpp}"]
+        for _, freq in RIPPLE_FREQS:
+            for row, kind in ((shift_row, "shift"), (pp_row, "pp")):
+                name = f"{kind}_{mvpp}mvpp_{freq}_mv"
+                if name not in values:
+                    failed.append(f"{folder / 'run.log'}: no {name}")
+                    row.append("none")
+                else:
+                    row.append(four_digits(number(values[name], name)))
+        shifts.append(shift_row)
+        ripples.append(pp_row)
+    header = ["supply ripple (mV pp)"] + [label for label, _ in RIPPLE_FREQS]
+    out += ["Mean shift of VREF (mV):", "", table(header, shifts), "",
+            "Ripple of VREF, peak to peak (mV):", "", table(header, ripples), ""]
+    why = core_unextracted(folder)
+    if why:
+        failed.append(why)
     return out, failed
 
 
