@@ -7,8 +7,8 @@ and its result so far. "Result" names the run that gave it; "open" means not run
 Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9;
 W1..W5 come from the review of the trim and the start-up, X1..X4 from the review of the
 landed start-up work, and Y1..Y5 from the review of those additions. "The CI run" is
-`.ci/run` on a clean clone of commit 220837d (2026-12-25, 18:50 UTC, extracted core with
-the schematic buffer).
+`.ci/run` on a clean clone of commit 66b6676 (2026-12-25, 21:24 UTC, extracted core with
+the schematic buffer), except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ the schematic buffer).
        downward step (doc/attempts/overshoot-3.md).
      - step_down_peak, step_down_back, step_up_peak, step_up_back, step_plateau_peak,
        step_plateau_back rows in signoff/quotaref.toml
-     - met in the CI run: down 3.03..3.24 %, back in 0.31..0.34 ms; up 1.61..2.15 %, back in
-       0.05..0.06 ms; from the 2.0 V plateau at most 2.62 %, back within 0.20 ms
+     - met in the CI run: down 0.31..1.31 %, back in 0.03..0.24 ms; up 0.56..0.88 %, never
+       outside the 1 % band; from the 2.0 V plateau at most 2.66 %, back within 0.25 ms
    * - W5
      - A start-up copy of a whole I0 breaks the detector's budget.
      - minor
@@ -204,9 +204,9 @@ the schematic buffer).
        (doc/attempts/overshoot-1..3.md), and the third landed.
      - startup_peak, startup_peak_temp_ends, deep_brownout_peak rows; planted fault
        startup_injector_limit (one injector unit alone sets the current)
-     - met in the CI run: 0.03..0.61 % on the ramp at every corner, both supply and
-       temperature ends, 0.47..2.38 % after the 0.3 V brown-out; the fault is caught by
-       startup_peak (10.0 % at ff_hot, 3.6 V, one of ten points)
+     - met in the CI run: 0.08..0.66 % on the ramp at every corner, both supply and
+       temperature ends, 0.74..2.97 % after the 0.3 V brown-out; the fault is caught by
+       startup_peak (8.33 % at ff_hot, 3.6 V, one of ten points)
    * - X1
      - A start-up with its release held on a capacitor has more than one DC solution; DC and AC
        benches with nodesets fixed at 27 C values converged to a state with the injectors on,
@@ -228,7 +228,7 @@ the schematic buffer).
        and nudged by 1 mV, and print VREF's worst distance from its live value after 2 ms.
      - wrong_state_free and wrong_state_seeded rows (at most 1 %), every corner, both supply
        ends and both temperature ends
-     - met in the CI run: at most 0.015 % (ff_hot, 0 C, 3.6 V). signoff notes that the
+     - met in the CI run: at most 0.043 % (ff_hot, 0 C, 3.6 V). signoff notes that the
        operating points of both benches converged only by ngspice's transient fallback; the
        rows judge the transient that follows
    * - X3
@@ -247,7 +247,9 @@ the schematic buffer).
        (doc/attempts/ripple-1..4.md).
      - the ripple bench (50 mV peak to peak at 200 kHz and 1 MHz) with the rows ripple_shift
        and ripple_pp at every corner; the rows dn_margin_* for dn against every p-well
-     - met in the CI run of commit @CI@: @RIPPLE@
+     - met in the CI run of commit 66b6676: shift at most 0.053 mV and ripple at most 0.013 mV peak
+       to peak at every corner; dn at least 0.79 V over every p-well once a step or a
+       brown-out begins, at worst 0.078 V under one on the 10 us ramp (sf_cold, 3.6 V)
    * - Y1
      - A latched release brings back the dead state as a DC solution.
      - serious
@@ -255,7 +257,7 @@ the schematic buffer).
        injectors whenever the copy stays low.
      - wrong_state_seeded row (the start from the dead state); igen_brownout and igen_slow
        rows
-     - met in the CI run: wrong_state_seeded at most 0.015 %, igen_brownout 2.16..2.59 ms,
+     - met in the CI run: wrong_state_seeded at most 0.043 %, igen_brownout 2.46..2.59 ms,
        igen_slow at most 8.33 ms
    * - Y2
      - A wrong-state row that starts only from no nodesets and the dead state passes the state
@@ -276,7 +278,7 @@ the schematic buffer).
        layout script's well file and scaled by sw_pw_dnw_cj.
      - tests/test_pw2dn.py (the include against the layout's well file and against the kit's
        card at 2 V); the ripple and step rows in the CI run
-     - met in the CI run of commit @CI@; pytest compares the committed include with the
+     - met in the CI run of commit 66b6676; pytest compares the committed include with the
        layout's wells
    * - Y4
      - The output-resistance row does not guard the start-up's trade: the tail's floor, about
@@ -284,14 +286,15 @@ the schematic buffer).
      - minor
      - The floor is stated in the datasheet; the rout row guards the buffer's gm.
      - startup and startup_temp_ends rows; rout row
-     - met in the CI run: startup at most 0.83 ms, rout 3.17..3.21 MOhm
+     - met in the CI run: startup at most 0.81 ms, rout 3.17..3.21 MOhm
    * - Y5
      - A ripple row at 1 MHz alone passes a deep n-well filtered near 300 kHz.
      - serious
      - The ripple bench runs at 200 kHz and 1 MHz and the rows judge the worse; the record
        ripple_sweep runs 100 kHz to 1 MHz at 25, 50 and 100 mV peak to peak.
      - the rows ripple_shift and ripple_pp; doc/runs/ripple_sweep.txt
-     - met in the CI run of commit @CI@ at both frequencies; @SWEEP@
+     - met in the CI run of commit 66b6676 at both frequencies; the record at tt gives a shift of at most 0.19 mV at
+       100 mV peak to peak and 0.04 mV at 25 mV, with no rise toward either end of the band
    * - L1
      - The generator and the mirror are placed by a netlist-driven row router, not for matching.
      - serious

@@ -7,7 +7,7 @@ corners (extracted core with the schematic buffer, in the signoff run of "Electr
 characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
 The output is buffered and drives 1 to 20 pF of gate load, for example the reference input of
 the 1.8 V regulator and the retention memory's bias. It overshoots its final value by at most
-0.61 % at power-up, 2.4 % after a brown-out and 3.3 % after a supply step (see "Electrical
+0.66 % at power-up, 3.0 % after a brown-out and 2.7 % after a supply step (see "Electrical
 characteristics"). An ADC that samples its reference needs
 its own buffer or reservoir (see "Load on VREF").
 
@@ -27,7 +27,7 @@ The circuit has four blocks in the core and a buffer:
 
 | block | cell | content |
 |---|---|---|
-| current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up by two bounded injectors released by an I0/8 copy of its own current |
+| current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up by two bounded injectors released by an I0/8 copy of its own current; the deep n-wells' bias dn |
 | mirror | qr_mirror | six cascoded PMOS legs of one unit current I0: i1..i4 into the stage gates, iq into the stack's pnp, ib into the buffer's bias |
 | SCM stack | qr_scm | four NMOS SCM stages of W2 L8 units, 4 in parallel on top and 3, 4, 6 and 10 in series below, each in its own p-well |
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
@@ -52,6 +52,18 @@ There is no latch or keeper. If the copy stays low for longer than its filter, f
 after a brown-out, st falls and the injectors are re-armed. The filter rides out the short dip
 of the copy on a downward supply step. A 0.3 pF MOS capacitor from u to vbat holds the
 injectors on through a fast supply ramp.
+
+### Supply ripple and the deep n-wells
+
+The stack's four p-wells and the generator's en and db p-wells sit in deep n-wells. Tied to
+vbat, their junctions would carry supply ripple into en and the stack's nodes, where the
+exponential devices rectify it: 50 mV peak to peak at 200 kHz or 1 MHz moved VREF's mean by 4.7 to 9.4
+mV on the redrawn core (doc/attempts/ripple-3.md). The deep n-wells are therefore on their own
+node dn. MDN (W2 L2) holds dn at vbat while the injectors are on, from early in the ramp
+through the generator's start, so that no p-well leads it while the legs lift the stack; then
+only MD, a W0.5 L20 diode-connected PMOS from vbat, feeds dn with the wells' leakage. At that
+current MD is gigaohms to ripple, and the deep n-wells' own capacitance to the substrate (1.34
+pF extracted) keeps dn still. A downward step or a brown-out leaves dn up, with MD cut off.
 
 ## Pins
 
@@ -88,13 +100,13 @@ reservoir capacitor. The project's row holds the output resistance under 10 Mohm
 corner, so that 100 pA of load (a 1 pF sample at 80 Hz) moves VREF by under 1 mV.
 
 The tail current is not lowered to gain output resistance. Its floor, estimated at about
-30 nA, is set by the start-up: after the generator's start of up to 0.86 ms the buffer must
+30 nA, is set by the start-up: after the generator's start of up to 0.83 ms the buffer must
 slew the 20 pF load and settle within 2 ms.
 
 ## Electrical characteristics
 
-From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit 220837d on a
-clean clone, 2026-12-25, 18:50 UTC (the run's table in build/signoff/quotaref/spec/table.md;
+From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit 66b6676 on a
+clean clone, 2026-12-25, 21:24 UTC (the run's table in build/signoff/quotaref/spec/table.md;
 verdict SIGNOFF PASS). Every figure in this table comes from the extracted core (qr_core from
 layout/qr_core.tcl, capacitance extracted by signoff) with the schematic buffer, except the
 model rows, which compare the fitted model with that reference. The corners are tt (3.0 V,
@@ -111,23 +123,27 @@ brown-out), in percent of it.
 | mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.39 % | | |
 | supply current | 3.0 V, 27 C | at most 300 | 166.6 | | nA |
 | line regulation, 2.5 to 3.6 V | every corner, 0 and 70 C | at most 1 | | 0.105 (sf_cold) | %/V |
-| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 56.5 (sf_cold) | dB |
+| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 53.5 (sf_cold) | dB |
 | output resistance, plus and minus 2 nA | every corner | at most 10 | | 3.21 (ss_cold) | Mohm |
-| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.827 (ss_cold, 0 C, 3.6 V) | ms |
-| peak on the 10 us ramp | every corner, both supply ends, 0 and 70 C | at most 5 | | 0.61 (ff_hot, 2.5 V) | % |
-| VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner, both supply ends | at most 6.02 | | 4.52 (fs_cold, 2.5 V) | ms |
-| peak after that brown-out | every corner, both supply ends | at most 5 | | 2.38 (ff_hot, 2.5 V) | % |
-| peak after a 10 us step 3.6 -> 2.5 V | every corner | at most 5 | | 3.24 (sf_cold) | % |
-| back within 1 % after it | every corner | at most 1 | | 0.340 (ss_cold) | ms |
-| peak after a 10 us step 2.5 -> 3.6 V | every corner | at most 5 | | 2.15 (ff_hot) | % |
-| back within 1 % after it | every corner | at most 1 | | 0.056 (ff_hot) | ms |
-| peak after a 10 us step from a 2.0 V plateau | every corner, to 2.5 and 3.6 V | at most 5 | | 2.62 (ff_hot, 3.6 V) | % |
-| back within 1 % after it | every corner, to 2.5 and 3.6 V | at most 1 | | 0.196 (tt, 3.6 V) | ms |
-| VREF 2 ms after a start from another operating point (none, the dead state, fixed 27 C nodesets), distance from its live value | every corner, both supply ends, 0 and 70 C | at most 1 | | 0.015 (ff_hot, 0 C, 3.6 V) | % |
-| buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.8 (ff_hot, 1 pF, 0 C) | deg |
-| generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.861 (ss_cold, 2.5 V) | ms |
+| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.810 (ss_cold, 0 C, 2.5 V) | ms |
+| peak on the 10 us ramp | every corner, both supply ends, 0 and 70 C | at most 5 | | 0.66 (ff_hot, 70 C, 3.6 V) | % |
+| VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner, both supply ends | at most 6.02 | | 4.51 (ff_hot, 3.6 V) | ms |
+| peak after that brown-out | every corner, both supply ends | at most 5 | | 2.97 (ff_hot, 3.6 V) | % |
+| peak after a 10 us step 3.6 -> 2.5 V | every corner | at most 5 | | 1.31 (fs_cold) | % |
+| back within 1 % after it | every corner | at most 1 | | 0.241 (fs_cold) | ms |
+| peak after a 10 us step 2.5 -> 3.6 V | every corner | at most 5 | | 0.88 (ff_hot) | % |
+| back within 1 % after it | every corner | at most 1 | | 0, never outside the band | ms |
+| peak after a 10 us step from a 2.0 V plateau | every corner, to 2.5 and 3.6 V | at most 5 | | 2.66 (ff_hot, 3.6 V) | % |
+| back within 1 % after it | every corner, to 2.5 and 3.6 V | at most 1 | | 0.252 (fs_cold, 3.6 V) | ms |
+| VREF 2 ms after a start from another operating point (none, the dead state, fixed 27 C nodesets), distance from its live value | every corner, both supply ends, 0 and 70 C | at most 1 | | 0.043 (ff_hot, 0 C, 3.6 V) | % |
+| buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.2 (ff_hot, 1 pF, 0 C) | deg |
+| generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.828 (ss_cold, 2.5 V) | ms |
 | generator start-up on a 10 ms ramp, from its start | every corner | at most 11 | | 8.33 (sf_cold, 2.5 V) | ms |
 | generator restart after a brown-out to 1.2 V, supply back at 2.02 ms | every corner | at most 3.02 | | 2.59 (fs_cold, 2.5 V) | ms |
+| VREF's mean shift under 50 mV pp of supply ripple, 200 kHz and 1 MHz, the worse | every corner | at most 1 | 0.013 | 0.053 (ff_hot) | mV |
+| VREF's ripple under that supply ripple, the worse | every corner | at most 1 | 0.012 | 0.013 (ff_hot) | mV pp |
+| dn over the highest p-well on the 10 us ramp, least | every corner, both supply ends | at least -0.1 | | -0.078 (sf_cold, 3.6 V) | V |
+| dn over the highest p-well once a step or a brown-out begins, least | every corner, the step and brown-out points | at least 0 | | 0.79 (ff_hot, 2.5 V, brown-out) | V |
 | model against the transistors, 0 to 70 C | every corner | at most 3 | 0.111 | 0.111 (tt) | mV |
 | model output | every corner | 1.12 to 1.28 | | 1.2417 to 1.2561 | V |
 | model temperature coefficient | every corner | at most 100 | | 52.8 (ff_hot) | ppm/C |
@@ -212,9 +228,8 @@ four stages on one grounded p-well, the top stage's gate would sit about 0.5 V h
 Each stage therefore sits in its own p-well over a deep n-well tied to vbat, with its bulk on
 the source of its bottom device. The top gate is then at 2.05 V at fs_cold, 2.5 V and 0 C,
 which leaves 0.45 V for the cascoded PMOS leg (doc/runs/headroom.txt, extracted core).
-The deep n-well to p-well junctions hang on low-impedance nodes of the stack, and every
-region's guard ring is drawn only as wide as its own rows, so little of vbat couples into the
-stack (PSRR 56.5 dB at 100 Hz at the worst corner, extracted core, in the signoff run of
+The p-wells sit in deep n-wells on dn, which the generator holds still (see "Supply ripple and
+the deep n-wells"), so little of vbat couples into the stack (PSRR 53.5 dB at 100 Hz at the worst corner, extracted core, in the signoff run of
 "Electrical characteristics").
 
 The kit's source slope factor n_s of these devices falls with temperature (1.504, 1.488 and
@@ -270,5 +285,10 @@ buffer is not drawn.
 - The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
   only.
 - There is no trim yet.
-- Supply ripple rectified through the deep n-well couplings of the drawn core has no bench
-  yet.
+- The extracted netlist holds the p-well and deep n-well junctions as capacitance only, with
+  no leakage: in simulation dn settles 32 mV under vbat, where on silicon MD carries the
+  wells' leakage and dn sits lower by its VSG at that current (the highest p-well is 1.40 V
+  under vbat at tt and 2.5 V). The junction include takes every p-well junction at 2 V of
+  reverse bias.
+- While the supply is under about 1.3 V on a 10 us ramp, the p-wells lead dn by up to 0.07 V
+  (row dn_margin_startup), before MDN or MD conducts.

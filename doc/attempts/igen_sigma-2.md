@@ -19,5 +19,4 @@ five corners, both supply ends, both temperature ends), 2026-12-25, 20:35 UTC.
   supply and temperature ends.
 
 The margin of igen_startup is 4 % on the schematic; the extracted core adds the wiring's
-capacitance on pg and ng. The figure is met on the schematic and waits for the PMOS array to
-be drawn with W4 units.
+capacitance on pg and ng. The figure is met on the schematic. doc/attempts/igen_sigma-3.md draws it.
