@@ -218,8 +218,8 @@ the schematic buffer), except where a row names another run.
        the injectors are off and I0 is within its band.
      - tc, line, psrr, pm, rout and the model's blocks in the CI run; the held-out tc record
        doc/runs/tc_heldout.txt (30 samples of seed base 7, outside CI)
-     - every DC and AC row met with its figure in the CI run; held-out tc 41.6 +- 3.4 ppm/C
-       (34.3..47.2), all 30 samples live, the injectors' VSG at most 1 uV
+     - every DC and AC row met with its figure in the CI run; held-out tc 41.8 +- 3.7 ppm/C
+       (35.7..47.8), all 30 samples live, the injectors' VSG at most 1 uV
    * - X2
      - Nothing showed that the other DC solutions cannot hold the real circuit.
      - serious

@@ -148,8 +148,8 @@ doc/attempts/igen_sigma-3.md). signoff/pending holds igen_sigma,
 the one figure not met, and the trim (trim), not built yet.
 
 Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
-outside CI, at tt on the same circuit, 2026-12-25) give 0.496 % over 300 samples
-(doc/runs/mc300.txt) and a tc of 41.6 +- 3.4 ppm/C over 30 samples of another seed base
+outside CI, at tt on the same circuit, 2026-12-25) give 0.465 % over 300 samples
+(doc/runs/mc300.txt) and a tc of 41.8 +- 3.7 ppm/C over 30 samples of another seed base
 (doc/runs/tc_heldout.txt). The generator's law and matching (schematic) are in
 doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`) in
 doc/runs/crossings.txt.
@@ -194,7 +194,8 @@ model's TC to 236..263 ppm/C in that run, and the model_tc row catches it.
 
 Runs too long for CI are make targets, each writing its result and the command that made it
 into doc/runs/, failures too (tools/record.py, summaries by tools/records.py and
-tools/model_grid.py). `make records` runs them all, in about 9 minutes on 8 cores.
+tools/model_grid.py). `make -j 3 records` runs them all, in about 15 minutes on 8 cores, most
+of it the ripple sweep.
 
 | target | record | content |
 |---|---|---|
@@ -204,6 +205,7 @@ tools/model_grid.py). `make records` runs them all, in about 9 minutes on 8 core
 | run-psrr_sweep | doc/runs/psrr_sweep.txt, psrr_sweep.csv | PSRR at tt from 0.1 Hz to 1 MHz, 20 pF load |
 | run-ramps | doc/runs/ramps.txt | start-up at tt from supply ramps of 100 us, 1 ms and 100 ms to 2.5, 3.0 and 3.6 V |
 | run-tc_heldout | doc/runs/tc_heldout.txt | the tc bench at tt over 30 mismatch samples of seed base 7, held out from the rows' own seeds |
+| run-ripple_sweep | doc/runs/ripple_sweep.txt | VREF's mean shift and ripple at tt under 25, 50 and 100 mV peak to peak of supply ripple at 100 kHz to 1 MHz |
 | run-broken_loop | doc/runs/broken_loop.txt, broken_loop.csv | the generator's loop broken at pg, a current forced round it from 1 pA to 1 uA at the five corners: its equilibria and the injectors' state |
 
 The model grid simulates the model and, at its check points, the extracted core with the

@@ -151,29 +151,49 @@ brown-out), in percent of it.
 Stretch targets: 42.2 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
 150 nA target by 17 nA.
 
-The records below were run outside CI (`make records`) at tt on the circuit of commit 220837d,
-2026-12-25, with the command of each in its file in doc/runs/:
+The records below were run outside CI (`make records`) at tt on the circuit of commit cb4db10
+2026-12-25, with the command of each in its
+file in doc/runs/:
 
 | parameter | condition | value | unit | source |
 |---|---|---|---|---|
-| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.496 % (mean 1.2515 V, 1.2360 to 1.2702 V) | | extracted core, doc/runs/mc300.txt |
-| sigma of the supply current over its mean | 300 samples | 6.6 % (mean 166.9 nA, 138 to 205 nA) | | extracted core, doc/runs/mc300.txt |
-| temperature coefficient over mismatch | 30 samples of seed base 7 | 41.6 +- 3.4 (34.3 to 47.2) | ppm/C | extracted core, doc/runs/tc_heldout.txt |
-| output noise density | 10 Hz / 1 kHz | 30.4 / 2.23 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
+| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.465 % (mean 1.2512 V, 1.2313 to 1.2699 V) | | extracted core, doc/runs/mc300.txt |
+| sigma of the supply current over its mean | 300 samples | 6.2 % (mean 166.8 nA, 135 to 202 nA) | | extracted core, doc/runs/mc300.txt |
+| temperature coefficient over mismatch | 30 samples of seed base 7 | 41.8 +- 3.7 (35.7 to 47.8) | ppm/C | extracted core, doc/runs/tc_heldout.txt |
+| output noise density | 10 Hz / 1 kHz | 30.4 / 2.28 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
 | output noise, 0.1 to 10 Hz | 20 pF | 206 | uV rms | extracted core, doc/runs/noise.txt |
-| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 59.5 / 40.9 / 30.3 | dB | extracted core, doc/runs/psrr_sweep.txt |
-| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.69 / 1.27 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
-| VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.24720 to 1.25221 | V | model, doc/runs/model_grid.txt |
+| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 55.4 / 42.8 / 45.7 | dB | extracted core, doc/runs/psrr_sweep.txt |
+| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.68 / 1.27 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
+| VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.24721 to 1.25222 | V | model, doc/runs/model_grid.txt |
 | model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.202 | mV | model and extracted core, doc/runs/model_grid.txt |
 | equilibria of the generator's loop | current forced round it, 1 pA to 1 uA, five corners | one, 9.21 to 11.81 nA, injectors off | | schematic, doc/runs/broken_loop.txt |
 
 The noise figures are an estimate from ngspice .noise, linearised at the operating point. The
-flicker noise of the generator's pnp units (Q1 and its 24 N units) gives 91 % of the output
-noise power from 0.1 Hz to 1 MHz, because their delta VEB sets I0 and so every stage. The
-0.1 to 10 Hz noise is about 165 ppm of VREF rms, so an ADC that needs less must filter it.
+noise of the generator's pnp units (Q1 and its 24 N units) gives 91.0 % of the output noise
+power from 0.1 Hz to 1 MHz, nearly all of it flicker noise, because their delta VEB sets I0
+and so every stage. The 0.1 to 10 Hz noise is about 165 ppm of VREF rms, so an ADC that needs less must filter it.
 On every ramp of the record VREF peaks at 1.25 V, its final value to the record's three
 digits. On the 100 ms ramp VREF is within 1 % of its final value once VBAT passes about
 2.05 V.
+
+### Supply ripple
+
+VREF against sine ripple on VBAT at tt, 3.0 V and 27 C, 20 pF load, the supply behind 10 ohm
+(`make run-ripple_sweep`, doc/runs/ripple_sweep.txt, extracted core with the p-well junctions
+the extraction misses, commit cb4db10). The mean shift is over the last 100 us of 1.2 ms of
+ripple against the 50 us before it; the bench resolves it to about 0.05 mV
+(doc/attempts/ripple-4.md), so the 25 and 50 mV rows are at that floor.
+
+| supply ripple (mV pp) | shift at 100 kHz | 200 kHz | 500 kHz | 1 MHz | VREF ripple at 100 kHz | 1 MHz |
+|---|---|---|---|---|---|---|
+| 25 | -0.017 | -0.022 | +0.010 | +0.044 | 0.013 | 0.003 |
+| 50 | +0.017 | +0.013 | +0.010 | +0.005 | 0.026 | 0.005 |
+| 100 | +0.103 | +0.140 | +0.192 | +0.138 | 0.053 | 0.011 |
+
+All figures in mV (VREF's ripple peak to peak). At 100 mV the shift grows to 0.10..0.19 mV,
+still under a fifth of the 1 mV row's limit; the rows themselves judge 50 mV at every corner
+(see the table above). With the deep n-wells on
+vbat the same 50 mV gave 4.7 to 9.4 mV (doc/attempts/ripple-3.md).
 
 ## Typical curves
 
@@ -280,7 +300,7 @@ buffer is not drawn.
 - The buffer is simulated as a schematic only, and its wiring is not extracted.
 - The supply current misses the 150 nA stretch target (166.6 nA at tt).
 - The generator's current mismatch is 7.3 % over 30 samples of the generator alone, over its
-  7 % budget (6.75 % over 300 samples of the whole reference). The output's mismatch meets
+  7 % budget (6.21 % over 300 samples of the whole reference; doc/attempts/igen_sigma-1..3.md). The output's mismatch meets
   its limit.
 - The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
   only.
