@@ -856,7 +856,7 @@ proc qr_scm {} {
     set pitch 10.0
     set stage_pitch 10.6
     # M1 units (A) and M2 units (B) of stages 1 to 4, each kind centred on its row
-    set plans {BABABAB ABBAABBA ABAABBAABA AABAABAABAABAA}
+    set plans {BABABAB ABBAABBA ABAABBAABA AABAABAAABAABAA}
 
     new_cell qr_scm
     set unit [mos_cell nfet $w $l top]
@@ -1131,7 +1131,7 @@ proc reach {pin x} {
 proc qr_core {scm pnp parray pair start gm} {
     new_cell qr_core
     set scm [place qr_scm $scm 0 0]
-    set pnp [place qr_pnp $pnp 170.0 0]
+    set pnp [place qr_pnp $pnp 180.0 0]
     set parray [place qr_parray $parray 0 56.0]
     set pair [place qr_pair $pair 87.0 67.0]
     set start [place qr_start $start 87.0 120.0]
@@ -1164,13 +1164,13 @@ proc qr_core {scm pnp parray pair start gm} {
     via2 $xe $ye
     stub $xe $ye $y_bot
     track $xs $xe $y_bot
-    set x_iq 152.0
+    set x_iq 162.0
     reach [at $parray iq/right] $x_iq
     bar metal2 $x_iq [lindex [at $parray iq/right] 1] $x_iq $y_bot
     via2 $x_iq $y_bot
 
     # e1: both source tracks of the pair, down the gap between the stack and the pnp to Q1
-    set x_e1 160.0
+    set x_e1 170.0
     set x_join [expr {[lindex [at $pair e1/top] 0] - 3.1}]
     via2 $x_join [lindex [at $pair e1/top] 1]
     bar metal2 $x_join [lindex [at $pair e1/top] 1] $x_join [lindex [at $pair e1/bottom] 1]

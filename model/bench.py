@@ -19,7 +19,7 @@ CLOAD = 20e-12
 
 # qr_scm: M2 of every stage is four W2 L8 units in parallel, M1 N_k units in series
 UNIT_S = 2.0 / 8.0
-STAGE_N = (3, 4, 6, 10)
+STAGE_N = (3, 4, 6, 11)
 S2 = 4 * UNIT_S
 S1 = tuple(UNIT_S / n for n in STAGE_N)
 

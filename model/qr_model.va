@@ -29,7 +29,7 @@ parameter real eg = 1.11 from (0:inf);
 parameter real s1_1 = 0.25 / 3 from (0:inf);
 parameter real s1_2 = 0.25 / 4 from (0:inf);
 parameter real s1_3 = 0.25 / 6 from (0:inf);
-parameter real s1_4 = 0.25 / 10 from (0:inf);
+parameter real s1_4 = 0.25 / 11 from (0:inf);
 parameter real s2 = 1.0 from (0:inf);
 parameter real ns0 = 1.47 from (0:inf);
 parameter real ns1 = -1.2e-3;

@@ -98,13 +98,13 @@ SCM_UNIT = (2, 8, "W2 L8 unit for M1 and M2 alike, so alpha is set by unit count
             "L8 is the shortest length in the kit's L >= 8 um UTE bin (-1.30), the bin of the generator's\n"
             "W4 L20 SCM that sets I0, so the stages' I_SQ has the temperature law of the I_SQ that I0 is made of")
 SCM_P = 4
-SCM_N = [3, 4, 6, 10]
-# figures from `python3 -m acm.size --stack 3 4 6 10` (tt, 27 C, 10 nA legs)
+SCM_N = [3, 4, 6, 11]
+# figures from `python3 -m acm.size --stack 3 4 6 11` (tt, 27 C, 10 nA legs)
 SCM_WHY = [
     "N=3: M1 carries 40 nA; alpha 49, i_f2 0.021, VX 163 mV in ngspice",
     "N=4: M1 carries 30 nA; alpha 49, i_f2 0.021, VX 164 mV",
     "N=6: M1 carries 20 nA; alpha 49, i_f2 0.021, VX 164 mV",
-    "N=10: M1 carries its own 10 nA; alpha 41, VX 155 mV; the finest step, sets VREF",
+    "N=11: M1 carries its own 10 nA; alpha 45, VX 160 mV; the finest step, sets VREF (N=10 put its peak near 10 C)",
 ]
 
 
