@@ -7,7 +7,7 @@ and its result so far. "Result" names the run that gave it; "open" means not run
 Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9;
 W1..W5 come from the review of the trim and the start-up, X1..X4 from the review of the
 landed start-up work, and Y1..Y5 from the review of those additions. "The CI run" is
-`.ci/run` on a clean clone of commit 66b6676 (2026-12-25, 21:24 UTC, extracted core with
+`.ci/run` on a clean clone of commit @CI@ (2026-12-25, @TIME@ UTC, extracted core with
 the schematic buffer), except where a row names another run.
 
 .. list-table::
@@ -162,9 +162,12 @@ the schematic buffer), except where a row names another run.
    * - W1
      - Centring the untrimmed curve through the stack puts vref_typical over 1.26 V.
      - serious
-     - Not built yet: the slope is to come from the generator's law, with the trim.
-     - tc and op rows (the trim's work)
-     - open
+     - Partly centred through the stack: one unit more in stage 4 moves the peak from about
+       10 C to about 20 C and VREF to 1.2562 V, under the limit (full centring would take
+       about three). A steeper law was studied on the generator alone and not built: its I0
+       and law move together, and g falls (doc/attempts/centre-1.md).
+     - the rows tc_typical_centred (at most 30 ppm/C at tt) and vref_typical
+     - met in the CI run: 29.9 ppm/C, 1.2562 V
    * - W2
      - A trim target of 1.2500 V undoes the centring.
      - serious
@@ -186,8 +189,8 @@ the schematic buffer), except where a row names another run.
        downward step (doc/attempts/overshoot-3.md).
      - step_down_peak, step_down_back, step_up_peak, step_up_back, step_plateau_peak,
        step_plateau_back rows in signoff/quotaref.toml
-     - met in the CI run: down 0.31..1.31 %, back in 0.03..0.24 ms; up 0.56..0.88 %, never
-       outside the 1 % band; from the 2.0 V plateau at most 2.66 %, back within 0.25 ms
+     - met in the CI run: down 0.31..1.32 %, back in 0.03..0.24 ms; up 0.57..0.90 %, never
+       outside the 1 % band; from the 2.0 V plateau at most 2.68 %, back within 0.25 ms
    * - W5
      - A start-up copy of a whole I0 breaks the detector's budget.
      - minor
@@ -205,7 +208,7 @@ the schematic buffer), except where a row names another run.
      - startup_peak, startup_peak_temp_ends, deep_brownout_peak rows; planted fault
        startup_injector_limit (one injector unit alone sets the current)
      - met in the CI run: 0.08..0.66 % on the ramp at every corner, both supply and
-       temperature ends, 0.74..2.97 % after the 0.3 V brown-out; the fault is caught by
+       temperature ends, 0.74..2.98 % after the 0.3 V brown-out; the fault is caught by
        startup_peak (8.33 % at ff_hot, 3.6 V, one of ten points)
    * - X1
      - A start-up with its release held on a capacitor has more than one DC solution; DC and AC
@@ -218,8 +221,8 @@ the schematic buffer), except where a row names another run.
        the injectors are off and I0 is within its band.
      - tc, line, psrr, pm, rout and the model's blocks in the CI run; the held-out tc record
        doc/runs/tc_heldout.txt (30 samples of seed base 7, outside CI)
-     - every DC and AC row met with its figure in the CI run; held-out tc 41.8 +- 3.7 ppm/C
-       (35.7..47.8), all 30 samples live, the injectors' VSG at most 1 uV
+     - every DC and AC row met with its figure in the CI run; held-out tc 30.1 +- 2.4 ppm/C
+       (26.0..34.8), all 30 samples live, the injectors' VSG at most 1 uV
    * - X2
      - Nothing showed that the other DC solutions cannot hold the real circuit.
      - serious
@@ -228,7 +231,7 @@ the schematic buffer), except where a row names another run.
        and nudged by 1 mV, and print VREF's worst distance from its live value after 2 ms.
      - wrong_state_free and wrong_state_seeded rows (at most 1 %), every corner, both supply
        ends and both temperature ends
-     - met in the CI run: at most 0.043 % (ff_hot, 0 C, 3.6 V). signoff notes that the
+     - met in the CI run: at most 0.041 % (ff_hot, 0 C, 3.6 V). signoff notes that the
        operating points of both benches converged only by ngspice's transient fallback; the
        rows judge the transient that follows
    * - X3
@@ -247,9 +250,9 @@ the schematic buffer), except where a row names another run.
        (doc/attempts/ripple-1..4.md).
      - the ripple bench (50 mV peak to peak at 200 kHz and 1 MHz) with the rows ripple_shift
        and ripple_pp at every corner; the rows dn_margin_* for dn against every p-well
-     - met in the CI run of commit 66b6676: shift at most 0.053 mV and ripple at most 0.013 mV peak
+     - met in the CI run: shift at most 0.056 mV and ripple at most 0.013 mV peak
        to peak at every corner; dn at least 0.79 V over every p-well once a step or a
-       brown-out begins, at worst 0.078 V under one on the 10 us ramp (sf_cold, 3.6 V)
+       brown-out begins, at worst 0.079 V under one on the 10 us ramp (sf_cold, 3.6 V)
    * - Y1
      - A latched release brings back the dead state as a DC solution.
      - serious
@@ -257,7 +260,7 @@ the schematic buffer), except where a row names another run.
        injectors whenever the copy stays low.
      - wrong_state_seeded row (the start from the dead state); igen_brownout and igen_slow
        rows
-     - met in the CI run: wrong_state_seeded at most 0.043 %, igen_brownout 2.46..2.59 ms,
+     - met in the CI run: wrong_state_seeded at most 0.041 %, igen_brownout 2.46..2.59 ms,
        igen_slow at most 8.33 ms
    * - Y2
      - A wrong-state row that starts only from no nodesets and the dead state passes the state
@@ -278,7 +281,7 @@ the schematic buffer), except where a row names another run.
        layout script's well file and scaled by sw_pw_dnw_cj.
      - tests/test_pw2dn.py (the include against the layout's well file and against the kit's
        card at 2 V); the ripple and step rows in the CI run
-     - met in the CI run of commit 66b6676; pytest compares the committed include with the
+     - met in the CI run; pytest compares the committed include with the
        layout's wells
    * - Y4
      - The output-resistance row does not guard the start-up's trade: the tail's floor, about
@@ -293,7 +296,7 @@ the schematic buffer), except where a row names another run.
      - The ripple bench runs at 200 kHz and 1 MHz and the rows judge the worse; the record
        ripple_sweep runs 100 kHz to 1 MHz at 25, 50 and 100 mV peak to peak.
      - the rows ripple_shift and ripple_pp; doc/runs/ripple_sweep.txt
-     - met in the CI run of commit 66b6676 at both frequencies; the record at tt gives a shift of at most 0.19 mV at
+     - met in the CI run at both frequencies; the record at tt gives a shift of at most 0.19 mV at
        100 mV peak to peak and 0.04 mV at 25 mV, with no rise toward either end of the band
    * - L1
      - The generator and the mirror are placed by a netlist-driven row router, not for matching.
@@ -304,6 +307,6 @@ the schematic buffer), except where a row names another run.
        folded M1G strings in a compact en p-well. No procedure places or routes a netlist.
      - lvs, drc and the row core_area (at most 50 000 um2) in signoff/core.toml; every row of
        signoff/quotaref.toml on the new extraction
-     - met in the CI run of commit 1f31b62 (2026-12-25, 20:38 UTC): lvs match, zero drc
-       errors, 41 794 um2; every locked row met. Mismatch simulation sees no gradient, so the
+     - met in the CI run: lvs match, zero drc errors, 42 648 um2 (41 794 um2 before stage 4
+       grew, in the CI run of commit 1f31b62); every locked row met. Mismatch simulation sees no gradient, so the
        placement's benefit is not itself simulated.

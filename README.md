@@ -57,7 +57,7 @@ schematic, extraction and a box of at most 50 000 um2. The buffer stays schemati
 ## Results
 
 Every figure below is from `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of
-commit 66b6676 on a clean clone with an empty HOME, 2026-12-25, 21:24 UTC. The table is the one
+commit @CI@ on a clean clone with an empty HOME, 2026-12-25, @TIME@ UTC. The table is the one
 that run writes to build/signoff/quotaref/spec/table.md, copied here with the Status column
 naming the netlists (signoff's own column says "on the schematic" because the buffer is
 schematic). The core is the **extracted** layout (qr_core from layout/qr_core.tcl, capacitance
@@ -67,58 +67,64 @@ the `at` point) of the worst value. Verdict of that run: SIGNOFF PASS, with the 
 faults caught (buffer_tail_cut by startup, startup_injector_limit by startup_peak,
 generator_n_units by model_tc). `signoff run signoff/core.toml` in the same run: SIGNOFF PASS
 (zero DRC errors in the kit's KLayout deck and Magic's rules, LVS match, extraction, the
-generator's start-up on the extracted core 0.66..0.83 ms, bounding box 41 794 um2 against the
+generator's start-up on the extracted core 0.66..0.83 ms, bounding box 42 648 um2 against the
 row core_area's 50 000, the faults layout_injector_gate caught by lvs and no_startup by
-core_igen_startup). The whole CI run took 6 min 42 s on 8 cores.
+core_igen_startup). The whole CI run took @DUR@ on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2512 | V | tt | 1.2512 | 1.2512 | met (extracted core, schematic buffer) |
-| Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.2574 | V | ss_cold temp=0 vdd=3.6 | 1.2402 | 1.2574 | met (extracted core, schematic buffer) |
-| Temperature coefficient, box method, 0 to 70 C | at most 100 | 53.192 | ppm/C | ff_hot | 33.653 | 53.192 | met (extracted core, schematic buffer) |
-| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0038586 |  | tt, sigma/mean of 30 samples | 0.0038586 | 0.0038586 | met (extracted core, schematic buffer) |
-| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.63 | nA | tt | 166.63 | 166.63 | met (extracted core, schematic buffer) |
-| Line regulation, 2.5 to 3.6 V | at most 1 | 0.10539 | %/V | sf_cold | 0.10002 | 0.10539 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load | at least 35 | 53.501 | dB | sf_cold | 53.501 | 55.95 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.81004 | ms | ss_cold vdd=2.5 | 0.48178 | 0.81004 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 63.638 | deg | ff_hot cload=1e-12 | 63.638 | 88.266 | met (extracted core, schematic buffer) |
-| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.82753 | ms | ss_cold vdd=2.5 | 0.66075 | 0.82753 | met (extracted core) |
-| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1113 | mV | tt | 0.1113 | 0.1113 | met (model against extracted core, schematic buffer) |
-| Temperature coefficient at typical (stretch) | at most 50 | 42.233 | ppm/C | tt | 42.233 | 42.233 | met (extracted core, schematic buffer; stretch) |
-| Total supply current at typical (stretch) | at most 150 | 166.63 | nA | tt | 166.63 | 166.63 | missed (extracted core, schematic buffer; stretch) |
-| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.3267 | ms | sf_cold vdd=2.5 | 4.8546 | 8.3267 | met (extracted core) |
-| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5884 | ms | fs_cold vdd=2.5 | 2.4644 | 2.5884 | met (extracted core) |
-| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.5116 | ms | ff_hot vdd=3.6 | 4.3624 | 4.5116 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value on a 10 us supply ramp into 20 pF | at most 5 | 0.66112 | % | ff_hot vdd=3.6 | 0.075015 | 0.66112 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value on a 10 us supply ramp into 20 pF, at both temperature ends | at most 5 | 0.66112 | % | ff_hot temp=70 vdd=3.6 | 0.075015 | 0.66112 | met (extracted core, schematic buffer) |
-| VREF's peak over its value before a brown-out from the supply to 0.3 V for 1 ms and back | at most 5 | 2.9731 | % | ff_hot vdd=3.6 | 0.74087 | 2.9731 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 5 | 1.3119 | % | fs_cold vdd=2.5 vfrom=3.6 | 0.30971 | 1.3119 | met (extracted core, schematic buffer) |
-| VREF back within 1 % of its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 1 | 0.24054 | ms | fs_cold vdd=2.5 vfrom=3.6 | 0.030662 | 0.24054 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 5 | 0.8762 | % | ff_hot vdd=3.6 vfrom=2.5 | 0.5597 | 0.8762 | met (extracted core, schematic buffer) |
+| Output voltage at typical, 3.0 V, 27 C (near 1.2 V) | at least 1.14, at most 1.26 | 1.2562 | V | tt | 1.2562 | 1.2562 | met (extracted core, schematic buffer) |
+| Output voltage at every corner, both supply ends, both temperature ends | at least 1.12, at most 1.28 | 1.262 | V | ss_cold temp=0 vdd=3.6 | 1.2461 | 1.262 | met (extracted core, schematic buffer) |
+| Temperature coefficient, box method, 0 to 70 C | at most 100 | 39.252 | ppm/C | ff_hot | 22.757 | 39.252 | met (extracted core, schematic buffer) |
+| Mismatch sigma of the output over its mean at typical, buffer offset included | at most 0.01 | 0.0054909 |  | tt, sigma/mean of 30 samples | 0.0054909 | 0.0054909 | met (extracted core, schematic buffer) |
+| Total supply current at typical, 3.0 V, 27 C | at most 300 | 166.65 | nA | tt | 166.65 | 166.65 | met (extracted core, schematic buffer) |
+| Line regulation, 2.5 to 3.6 V | at most 1 | 0.10565 | %/V | sf_cold | 0.10009 | 0.10565 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load | at least 35 | 53.412 | dB | sf_cold | 53.412 | 55.867 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF: time to stay within 1 % of final | at most 2 | 0.81189 | ms | ss_cold vdd=2.5 | 0.4832 | 0.81189 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, schematic transistors | at least 55 | 63.755 | deg | ff_hot cload=1e-12 | 63.755 | 88.257 | met (extracted core, schematic buffer) |
+| Self-biased current generator: current within 5 % of final after a 10 us supply ramp | at most 1 | 0.82753 | ms | ss_cold vdd=2.5 | 0.66072 | 0.82753 | met (extracted core) |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C | at most 3 | 0.1352 | mV | tt | 0.1352 | 0.1352 | met (model against extracted core, schematic buffer) |
+| Temperature coefficient at typical (stretch) | at most 50 | 29.906 | ppm/C | tt | 29.906 | 29.906 | met (extracted core, schematic buffer; stretch) |
+| Total supply current at typical (stretch) | at most 150 | 166.65 | nA | tt | 166.65 | 166.65 | missed (extracted core, schematic buffer; stretch) |
+| Self-biased current generator: current within 5 % of final on a 10 ms supply ramp (kick spent), from the start of the ramp | at most 11 | 8.3264 | ms | sf_cold vdd=2.5 | 4.8548 | 8.3264 | met (extracted core) |
+| Self-biased current generator: current within 5 % of final after a brown-out from the supply to 1.2 V and back (supply back at 2.02 ms) | at most 3.02 | 2.5883 | ms | fs_cold vdd=2.5 | 2.4644 | 2.5883 | met (extracted core) |
+| VREF back within 1 % of its value before a brown-out from the supply to 0.3 V for 1 ms and back, supply back at 4.02 ms | at most 6.02 | 4.513 | ms | ff_hot vdd=3.6 | 4.3638 | 4.513 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF | at most 5 | 0.66154 | % | ff_hot vdd=3.6 | 0.075282 | 0.66154 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value on a 10 us supply ramp into 20 pF, at both temperature ends | at most 5 | 0.66154 | % | ff_hot temp=70 vdd=3.6 | 0.075282 | 0.66154 | met (extracted core, schematic buffer) |
+| VREF's peak over its value before a brown-out from the supply to 0.3 V for 1 ms and back | at most 5 | 2.9754 | % | ff_hot vdd=3.6 | 0.74137 | 2.9754 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 5 | 1.3156 | % | fs_cold vdd=2.5 vfrom=3.6 | 0.30951 | 1.3156 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from 3.6 V to 2.5 V | at most 1 | 0.24269 | ms | fs_cold vdd=2.5 vfrom=3.6 | 0.032475 | 0.24269 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 5 | 0.89699 | % | ff_hot vdd=3.6 vfrom=2.5 | 0.56923 | 0.89699 | met (extracted core, schematic buffer) |
 | VREF back within 1 % of its final value after a 10 us supply step from 2.5 V to 3.6 V | at most 1 | 0 | ms | tt vdd=3.6 vfrom=2.5 | 0 | 0 | met (extracted core, schematic buffer) |
-| VREF's peak over its final value after a 10 us supply step from a 2.0 V plateau | at most 5 | 2.657 | % | ff_hot vdd=3.6 vfrom=2.0 | 0.1102 | 2.657 | met (extracted core, schematic buffer) |
-| VREF back within 1 % of its final value after a 10 us supply step from a 2.0 V plateau | at most 1 | 0.25243 | ms | fs_cold vdd=3.6 vfrom=2.0 | 0 | 0.25243 | met (extracted core, schematic buffer) |
-| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.81004 | ms | ss_cold temp=0 vdd=2.5 | 0.48178 | 0.81004 | met (extracted core, schematic buffer) |
-| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.194 | deg | ff_hot cload=1e-12 temp=0 | 63.194 | 88.291 | met (extracted core, schematic buffer) |
-| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 53.501 | dB | sf_cold temp=0 | 53.501 | 55.95 | met (extracted core, schematic buffer) |
-| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10539 | %/V | sf_cold temp=0 | 0.098717 | 0.10539 | met (extracted core, schematic buffer) |
-| Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1113 | mV | tt | 0.0878 | 0.1113 | met (model against extracted core, schematic buffer) |
-| Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.2561 | V | ss_cold | 1.2417 | 1.2561 | met (model, fitted to block simulations) |
-| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 52.847 | ppm/C | ff_hot | 32.64 | 52.847 | met (model, fitted to block simulations) |
-| Output resistance of VREF from a DC load of plus and minus 2 nA | at most 10 | 3.212 | MOhm | ss_cold | 3.1653 | 3.212 | met (extracted core, schematic buffer) |
-| VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.043331 | % | ff_hot temp=0 vdd=3.6 | 7.9529e-05 | 0.043331 | met (extracted core, schematic buffer) |
-| VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.043331 | % | ff_hot temp=0 vdd=3.6 | 7.9619e-05 | 0.043331 | met (extracted core, schematic buffer) |
-| VREF's mean shift under 50 mV peak to peak of supply ripple at 200 kHz and 1 MHz, 20 pF load, the worse by absolute value | at most 1 | 0.053 | mV | ff_hot | 0.013 | 0.053 | met (extracted core, schematic buffer) |
+| VREF's peak over its final value after a 10 us supply step from a 2.0 V plateau | at most 5 | 2.6757 | % | ff_hot vdd=3.6 vfrom=2.0 | 0.11024 | 2.6757 | met (extracted core, schematic buffer) |
+| VREF back within 1 % of its final value after a 10 us supply step from a 2.0 V plateau | at most 1 | 0.25427 | ms | fs_cold vdd=3.6 vfrom=2.0 | 0 | 0.25427 | met (extracted core, schematic buffer) |
+| Start-up from a 10 us supply ramp into 20 pF at both temperature ends: time to stay within 1 % of final | at most 2 | 0.81189 | ms | ss_cold temp=0 vdd=2.5 | 0.4832 | 0.81189 | met (extracted core, schematic buffer) |
+| Buffer phase margin, 1 to 20 pF load, at both temperature ends | at least 55 | 63.312 | deg | ff_hot cload=1e-12 temp=0 | 63.312 | 88.282 | met (extracted core, schematic buffer) |
+| PSRR at 100 Hz with a 20 pF load at both temperature ends | at least 35 | 53.412 | dB | sf_cold temp=0 | 53.412 | 55.867 | met (extracted core, schematic buffer) |
+| Line regulation, 2.5 to 3.6 V, at both temperature ends | at most 1 | 0.10565 | %/V | sf_cold temp=0 | 0.098783 | 0.10565 | met (extracted core, schematic buffer) |
+| Verilog-A model against extracted core and schematic buffer, 0 to 70 C, at every corner | at most 3 | 0.1352 | mV | tt | 0.1111 | 0.1352 | met (model against extracted core, schematic buffer) |
+| Output of the fitted model at the corner's supply and temperature | at least 1.12, at most 1.28 | 1.2607 | V | ss_cold | 1.2476 | 1.2607 | met (model, fitted to block simulations) |
+| Temperature coefficient of the fitted model, box method, 0 to 70 C | at most 100 | 38.227 | ppm/C | ff_hot | 21.069 | 38.227 | met (model, fitted to block simulations) |
+| Output resistance of VREF from a DC load of plus and minus 2 nA | at most 10 | 3.2098 | MOhm | ss_cold | 3.1633 | 3.2098 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating point found with no nodesets, supply held and nudged by 1 mV | at most 1 | 0.040616 | % | ff_hot temp=0 vdd=3.6 | 7.9329e-05 | 0.040616 | met (extracted core, schematic buffer) |
+| VREF's worst distance from its live value 2 ms after a start from the operating points seeded at the dead state and at fixed 27 C values, supply held and nudged by 1 mV | at most 1 | 0.040616 | % | ff_hot temp=0 vdd=3.6 | 7.9846e-05 | 0.040616 | met (extracted core, schematic buffer) |
+| VREF's mean shift under 50 mV peak to peak of supply ripple at 200 kHz and 1 MHz, 20 pF load, the worse by absolute value | at most 1 | 0.056 | mV | ff_hot | 0.012 | 0.056 | met (extracted core, schematic buffer) |
 | VREF's ripple under 50 mV peak to peak of supply ripple at 200 kHz and 1 MHz, 20 pF load, the worse | at most 1 | 0.013 | mV | ff_hot | 0.01 | 0.013 | met (extracted core, schematic buffer) |
-| The least margin of the deep n-well over its highest p-well on a 10 us supply ramp | at least -0.1 | -0.078294 | V | sf_cold vdd=3.6 | -0.078294 | -0.059261 | met (extracted core, schematic buffer) |
-| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from 3.6 V to 2.5 V | at least 0 | 1.7437 | V | ff_hot vdd=2.5 vfrom=3.6 | 1.7437 | 1.9048 | met (extracted core, schematic buffer) |
-| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from 2.5 V to 3.6 V | at least 0 | 1.3518 | V | ss_cold vdd=3.6 vfrom=2.5 | 1.3518 | 1.3997 | met (extracted core, schematic buffer) |
-| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from a 2.0 V plateau | at least 0 | 0.87755 | V | ss_cold vdd=3.6 vfrom=2.0 | 0.87755 | 0.90833 | met (extracted core, schematic buffer) |
-| The least margin of the deep n-well over its highest p-well once a brown-out begins (the supply to 0.3 V for 1 ms and back) | at least 0 | 0.78785 | V | ff_hot vdd=2.5 | 0.78785 | 1.1965 | met (extracted core, schematic buffer) |
+| The least margin of the deep n-well over its highest p-well on a 10 us supply ramp | at least -0.1 | -0.07925 | V | sf_cold vdd=3.6 | -0.07925 | -0.058941 | met (extracted core, schematic buffer) |
+| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from 3.6 V to 2.5 V | at least 0 | 1.7447 | V | ff_hot vdd=2.5 vfrom=3.6 | 1.7447 | 1.9056 | met (extracted core, schematic buffer) |
+| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from 2.5 V to 3.6 V | at least 0 | 1.352 | V | ss_cold vdd=3.6 vfrom=2.5 | 1.352 | 1.3998 | met (extracted core, schematic buffer) |
+| The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from a 2.0 V plateau | at least 0 | 0.8789 | V | ss_cold vdd=3.6 vfrom=2.0 | 0.8789 | 0.90812 | met (extracted core, schematic buffer) |
+| The least margin of the deep n-well over its highest p-well once a brown-out begins (the supply to 0.3 V for 1 ms and back) | at least 0 | 0.78712 | V | ff_hot vdd=2.5 | 0.78712 | 1.1955 | met (extracted core, schematic buffer) |
+
+The untrimmed curve is centred by one unit more in stage 4 (doc/attempts/centre-1.md): it peaks
+near 20 C at tt, where the box TC is 29.9 ppm/C (row tc_typical_centred, at most 30), and
+22.8..39.3 ppm/C at the corners, with VREF at 1.2562 V. The generator's law is the one of the
+uncentred design (about T^1.02); a steeper law, which would centre the curve at a lower VREF,
+was studied on the generator alone and not built.
 
 VREF rises with little overshoot. Its peak over its final value is 0.08..0.66 % on the 10 us ramp
-at every corner, both supply ends and both temperature ends, 0.74..2.97 % after the 0.3 V
-brown-out and at most 2.66 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
+at every corner, both supply ends and both temperature ends, 0.74..2.98 % after the 0.3 V
+brown-out and at most 2.68 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
 2.0 V plateau), all from the CI run above. The start-up that does this is described in
 doc/datasheet.md ("Start-up"), and the recorded attempts that led to it are
 doc/attempts/overshoot-1..3.md.
@@ -128,9 +134,9 @@ operating point from the circuit's own start-up at the same corner, supply, temp
 sample, and give no figure unless the injectors are off and I0 is within its band. The rows
 wrong_state_free and wrong_state_seeded start a transient from the operating point found with
 no nodesets, from the dead state and from fixed 27 C nodesets, and VREF returns to within
-0.043 % of its live value at every corner.
+0.041 % of its live value at every corner.
 
-Supply ripple of 50 mV peak to peak at 200 kHz or 1 MHz moves VREF's mean by at most 0.053 mV
+Supply ripple of 50 mV peak to peak at 200 kHz or 1 MHz moves VREF's mean by at most 0.056 mV
 and leaves at most 0.013 mV peak to peak on it at every corner (rows ripple_shift and
 ripple_pp, extracted core with the p-well junctions the extraction misses added from
 benches/pw2dn.inc). With the deep n-wells on vbat the same bench read 4.7..9.4 mV
@@ -148,8 +154,8 @@ doc/attempts/igen_sigma-3.md). signoff/pending holds igen_sigma,
 the one figure not met, and the trim (trim), not built yet.
 
 Mismatch in CI is 30 samples at tt with fixed seeds. The records in doc/runs/ (`make records`,
-outside CI, at tt on the same circuit, 2026-12-25) give 0.465 % over 300 samples
-(doc/runs/mc300.txt) and a tc of 41.8 +- 3.7 ppm/C over 30 samples of another seed base
+outside CI, at tt on the same circuit, 2026-12-25) give 0.504 % over 300 samples
+(doc/runs/mc300.txt) and a tc of 30.1 +- 2.4 ppm/C over 30 samples of another seed base
 (doc/runs/tc_heldout.txt). The generator's law and matching (schematic) are in
 doc/runs/igen_law.txt, and the crossings outside the locked corners (`make crossings`) in
 doc/runs/crossings.txt.

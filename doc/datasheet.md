@@ -2,7 +2,7 @@
 
 quotaref is a resistorless voltage reference for the always-on domain of a battery-powered
 sensor chip. It runs straight from the battery rail, draws 167 nA at 3.0 V and 27 C, and holds
-its untrimmed output at 1.251 V within 34 to 53 ppm/C over 0 to 70 C at the five process
+its untrimmed output at 1.256 V within 23 to 39 ppm/C over 0 to 70 C at the five process
 corners (extracted core with the schematic buffer, in the signoff run of "Electrical
 characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
 The output is buffered and drives 1 to 20 pF of gate load, for example the reference input of
@@ -29,7 +29,7 @@ The circuit has four blocks in the core and a buffer:
 |---|---|---|
 | current generator | qr_igen | self-biased, with its own SCM (M2G and M1G of W4 L20 units) holding delta VEB of the pnp array across its triode device; start-up by two bounded injectors released by an I0/8 copy of its own current; the deep n-wells' bias dn |
 | mirror | qr_mirror | six cascoded PMOS legs of one unit current I0: i1..i4 into the stage gates, iq into the stack's pnp, ib into the buffer's bias |
-| SCM stack | qr_scm | four NMOS SCM stages of W2 L8 units, 4 in parallel on top and 3, 4, 6 and 10 in series below, each in its own p-well |
+| SCM stack | qr_scm | four NMOS SCM stages of W2 L8 units, 4 in parallel on top and 3, 4, 6 and 11 in series below, each in its own p-well |
 | pnp array | qr_pnp | 56 pnp_05v5 W3p40L3p40 units: the stack's emitter, the generator's Q1 and its 24 N units, 30 dummies |
 | buffer | qr_buf | five-transistor OTA in unity gain, NMOS input pair, tail of four I0, dominant pole at the load |
 
@@ -105,8 +105,8 @@ slew the 20 pF load and settle within 2 ms.
 
 ## Electrical characteristics
 
-From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit 66b6676 on a
-clean clone, 2026-12-25, 21:24 UTC (the run's table in build/signoff/quotaref/spec/table.md;
+From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit @CI@ on a
+clean clone, 2026-12-25, @TIME@ UTC (the run's table in build/signoff/quotaref/spec/table.md;
 verdict SIGNOFF PASS). Every figure in this table comes from the extracted core (qr_core from
 layout/qr_core.tcl, capacitance extracted by signoff) with the schematic buffer, except the
 model rows, which compare the fitted model with that reference. The corners are tt (3.0 V,
@@ -117,78 +117,80 @@ brown-out), in percent of it.
 
 | parameter | condition | limit | typical (tt) | worst | unit |
 |---|---|---|---|---|---|
-| output voltage | 3.0 V, 27 C | 1.14 to 1.26 | 1.2512 | | V |
-| output voltage | every corner, 2.5 and 3.6 V, 0 and 70 C | 1.12 to 1.28 | | 1.2402 to 1.2574 | V |
-| temperature coefficient, box method, 0 to 70 C | every corner | at most 100 | 42.2 | 53.2 (ff_hot) | ppm/C |
-| mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.39 % | | |
+| output voltage | 3.0 V, 27 C | 1.14 to 1.26 | 1.2562 | | V |
+| temperature coefficient at typical, untrimmed and centred | tt | at most 30 | 29.9 | | ppm/C |
+| output voltage | every corner, 2.5 and 3.6 V, 0 and 70 C | 1.12 to 1.28 | | 1.2461 to 1.2620 | V |
+| temperature coefficient, box method, 0 to 70 C | every corner | at most 100 | 29.9 | 39.3 (ff_hot) | ppm/C |
+| mismatch, sigma of VREF over its mean | 30 samples, 3.0 V, 27 C | at most 1 % | 0.55 % | | |
 | supply current | 3.0 V, 27 C | at most 300 | 166.6 | | nA |
 | line regulation, 2.5 to 3.6 V | every corner, 0 and 70 C | at most 1 | | 0.105 (sf_cold) | %/V |
-| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 53.5 (sf_cold) | dB |
+| PSRR at 100 Hz, 20 pF | every corner, 0 and 70 C | at least 35 | | 53.4 (sf_cold) | dB |
 | output resistance, plus and minus 2 nA | every corner | at most 10 | | 3.21 (ss_cold) | Mohm |
-| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.810 (ss_cold, 0 C, 2.5 V) | ms |
+| start-up from a 10 us ramp into 20 pF, within 1 % | every corner, both supply ends, 0 and 70 C | at most 2 | | 0.812 (ss_cold, 0 C, 2.5 V) | ms |
 | peak on the 10 us ramp | every corner, both supply ends, 0 and 70 C | at most 5 | | 0.66 (ff_hot, 70 C, 3.6 V) | % |
 | VREF back within 1 % after a brown-out to 0.3 V for 1 ms, supply back at 4.02 ms | every corner, both supply ends | at most 6.02 | | 4.51 (ff_hot, 3.6 V) | ms |
-| peak after that brown-out | every corner, both supply ends | at most 5 | | 2.97 (ff_hot, 3.6 V) | % |
-| peak after a 10 us step 3.6 -> 2.5 V | every corner | at most 5 | | 1.31 (fs_cold) | % |
-| back within 1 % after it | every corner | at most 1 | | 0.241 (fs_cold) | ms |
-| peak after a 10 us step 2.5 -> 3.6 V | every corner | at most 5 | | 0.88 (ff_hot) | % |
+| peak after that brown-out | every corner, both supply ends | at most 5 | | 2.98 (ff_hot, 3.6 V) | % |
+| peak after a 10 us step 3.6 -> 2.5 V | every corner | at most 5 | | 1.32 (fs_cold) | % |
+| back within 1 % after it | every corner | at most 1 | | 0.243 (fs_cold) | ms |
+| peak after a 10 us step 2.5 -> 3.6 V | every corner | at most 5 | | 0.90 (ff_hot) | % |
 | back within 1 % after it | every corner | at most 1 | | 0, never outside the band | ms |
-| peak after a 10 us step from a 2.0 V plateau | every corner, to 2.5 and 3.6 V | at most 5 | | 2.66 (ff_hot, 3.6 V) | % |
-| back within 1 % after it | every corner, to 2.5 and 3.6 V | at most 1 | | 0.252 (fs_cold, 3.6 V) | ms |
-| VREF 2 ms after a start from another operating point (none, the dead state, fixed 27 C nodesets), distance from its live value | every corner, both supply ends, 0 and 70 C | at most 1 | | 0.043 (ff_hot, 0 C, 3.6 V) | % |
-| buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.2 (ff_hot, 1 pF, 0 C) | deg |
+| peak after a 10 us step from a 2.0 V plateau | every corner, to 2.5 and 3.6 V | at most 5 | | 2.68 (ff_hot, 3.6 V) | % |
+| back within 1 % after it | every corner, to 2.5 and 3.6 V | at most 1 | | 0.254 (fs_cold, 3.6 V) | ms |
+| VREF 2 ms after a start from another operating point (none, the dead state, fixed 27 C nodesets), distance from its live value | every corner, both supply ends, 0 and 70 C | at most 1 | | 0.041 (ff_hot, 0 C, 3.6 V) | % |
+| buffer phase margin, 1 to 20 pF (schematic buffer) | every corner, 0 and 70 C | at least 55 | | 63.3 (ff_hot, 1 pF, 0 C) | deg |
 | generator start-up, within 5 % after a 10 us ramp | every corner | at most 1 | | 0.828 (ss_cold, 2.5 V) | ms |
 | generator start-up on a 10 ms ramp, from its start | every corner | at most 11 | | 8.33 (sf_cold, 2.5 V) | ms |
 | generator restart after a brown-out to 1.2 V, supply back at 2.02 ms | every corner | at most 3.02 | | 2.59 (fs_cold, 2.5 V) | ms |
-| VREF's mean shift under 50 mV pp of supply ripple, 200 kHz and 1 MHz, the worse | every corner | at most 1 | 0.013 | 0.053 (ff_hot) | mV |
-| VREF's ripple under that supply ripple, the worse | every corner | at most 1 | 0.012 | 0.013 (ff_hot) | mV pp |
-| dn over the highest p-well on the 10 us ramp, least | every corner, both supply ends | at least -0.1 | | -0.078 (sf_cold, 3.6 V) | V |
+| VREF's mean shift under 50 mV pp of supply ripple, 200 kHz and 1 MHz, the worse | every corner | at most 1 | 0.012 | 0.056 (ff_hot) | mV |
+| VREF's ripple under that supply ripple, the worse | every corner | at most 1 | 0.012 | 0.013 (sf_cold) | mV pp |
+| dn over the highest p-well on the 10 us ramp, least | every corner, both supply ends | at least -0.1 | | -0.079 (sf_cold, 3.6 V) | V |
 | dn over the highest p-well once a step or a brown-out begins, least | every corner, the step and brown-out points | at least 0 | | 0.79 (ff_hot, 2.5 V, brown-out) | V |
-| model against the transistors, 0 to 70 C | every corner | at most 3 | 0.111 | 0.111 (tt) | mV |
-| model output | every corner | 1.12 to 1.28 | | 1.2417 to 1.2561 | V |
-| model temperature coefficient | every corner | at most 100 | | 52.8 (ff_hot) | ppm/C |
+| model against the transistors, 0 to 70 C | every corner | at most 3 | 0.135 | 0.135 (tt) | mV |
+| model output | every corner | 1.12 to 1.28 | | 1.2476 to 1.2607 | V |
+| model temperature coefficient | every corner | at most 100 | | 38.2 (ff_hot) | ppm/C |
 
-Stretch targets: 42.2 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
+Stretch targets: 29.9 ppm/C at tt meets the 50 ppm/C target. The supply current misses the
 150 nA target by 17 nA.
 
-The records below were run outside CI (`make records`) at tt on the circuit of commit cb4db10
+The records below were run outside CI (`make records`) at tt on the circuit of commit 66246d3
 2026-12-25, with the command of each in its
 file in doc/runs/:
 
 | parameter | condition | value | unit | source |
 |---|---|---|---|---|
-| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.465 % (mean 1.2512 V, 1.2313 to 1.2699 V) | | extracted core, doc/runs/mc300.txt |
-| sigma of the supply current over its mean | 300 samples | 6.2 % (mean 166.8 nA, 135 to 202 nA) | | extracted core, doc/runs/mc300.txt |
-| temperature coefficient over mismatch | 30 samples of seed base 7 | 41.8 +- 3.7 (35.7 to 47.8) | ppm/C | extracted core, doc/runs/tc_heldout.txt |
-| output noise density | 10 Hz / 1 kHz | 30.4 / 2.28 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
-| output noise, 0.1 to 10 Hz | 20 pF | 206 | uV rms | extracted core, doc/runs/noise.txt |
-| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.1 / 55.4 / 42.8 / 45.7 | dB | extracted core, doc/runs/psrr_sweep.txt |
-| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.68 / 1.27 / 68.4 | ms | extracted core, doc/runs/ramps.txt |
-| VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.24721 to 1.25222 | V | model, doc/runs/model_grid.txt |
-| model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.202 | mV | model and extracted core, doc/runs/model_grid.txt |
+| sigma of VREF over its mean | 300 samples, 3.0 V, 27 C | 0.504 % (mean 1.2566 V, 1.2346 to 1.2743 V) | | extracted core, doc/runs/mc300.txt |
+| sigma of the supply current over its mean | 300 samples | 6.7 % (mean 167.0 nA, 132 to 192 nA) | | extracted core, doc/runs/mc300.txt |
+| temperature coefficient over mismatch | 30 samples of seed base 7 | 30.1 +- 2.4 (26.0 to 34.8) | ppm/C | extracted core, doc/runs/tc_heldout.txt |
+| output noise density | 10 Hz / 1 kHz | 30.9 / 2.31 | uV/sqrt(Hz) | extracted core, doc/runs/noise.txt |
+| output noise, 0.1 to 10 Hz | 20 pF | 209 | uV rms | extracted core, doc/runs/noise.txt |
+| PSRR | 10 Hz / 100 Hz / 1 kHz / 10 kHz | 58.0 / 55.3 / 42.7 / 45.6 | dB | extracted core, doc/runs/psrr_sweep.txt |
+| start-up, within 1 % from the start of the ramp | ramps of 0.1 / 1 / 100 ms to 3.0 V | 0.68 / 1.27 / 68.7 | ms | extracted core, doc/runs/ramps.txt |
+| VREF over the supply and temperature grid | 2.5 to 3.6 V by 0 to 70 C | 1.25319 to 1.25697 | V | model, doc/runs/model_grid.txt |
+| model against the transistors on that grid | 2.5, 3.0, 3.6 V by 0, 35, 70 C | at most 0.240 | mV | model and extracted core, doc/runs/model_grid.txt |
 | equilibria of the generator's loop | current forced round it, 1 pA to 1 uA, five corners | one, 9.21 to 11.81 nA, injectors off | | schematic, doc/runs/broken_loop.txt |
 
 The noise figures are an estimate from ngspice .noise, linearised at the operating point. The
 noise of the generator's pnp units (Q1 and its 24 N units) gives 91.0 % of the output noise
 power from 0.1 Hz to 1 MHz, nearly all of it flicker noise, because their delta VEB sets I0
-and so every stage. The 0.1 to 10 Hz noise is about 165 ppm of VREF rms, so an ADC that needs less must filter it.
-On every ramp of the record VREF peaks at 1.25 V, its final value to the record's three
+and so every stage. The 0.1 to 10 Hz noise is about 166 ppm of VREF rms, so an ADC that needs
+less must filter it.
+On every ramp of the record VREF peaks at 1.26 V, its final value to the record's three
 digits. On the 100 ms ramp VREF is within 1 % of its final value once VBAT passes about
-2.05 V.
+2.06 V.
 
 ### Supply ripple
 
 VREF against sine ripple on VBAT at tt, 3.0 V and 27 C, 20 pF load, the supply behind 10 ohm
 (`make run-ripple_sweep`, doc/runs/ripple_sweep.txt, extracted core with the p-well junctions
-the extraction misses, commit cb4db10). The mean shift is over the last 100 us of 1.2 ms of
+the extraction misses, commit 66246d3). The mean shift is over the last 100 us of 1.2 ms of
 ripple against the 50 us before it; the bench resolves it to about 0.05 mV
 (doc/attempts/ripple-4.md), so the 25 and 50 mV rows are at that floor.
 
 | supply ripple (mV pp) | shift at 100 kHz | 200 kHz | 500 kHz | 1 MHz | VREF ripple at 100 kHz | 1 MHz |
 |---|---|---|---|---|---|---|
-| 25 | -0.017 | -0.022 | +0.010 | +0.044 | 0.013 | 0.003 |
-| 50 | +0.017 | +0.013 | +0.010 | +0.005 | 0.026 | 0.005 |
-| 100 | +0.103 | +0.140 | +0.192 | +0.138 | 0.053 | 0.011 |
+| 25 | -0.018 | -0.022 | +0.010 | +0.045 | 0.013 | 0.003 |
+| 50 | +0.017 | +0.012 | +0.009 | +0.004 | 0.027 | 0.006 |
+| 100 | +0.103 | +0.139 | +0.190 | +0.138 | 0.054 | 0.011 |
 
 All figures in mV (VREF's ripple peak to peak). At 100 mV the shift grows to 0.10..0.19 mV,
 still under a fifth of the 1 mV row's limit; the rows themselves judge 50 mV at every corner
@@ -260,7 +262,8 @@ redesigned to take its PTAT voltage from the bipolar: delta VEB of Q1 at 4 I0 ag
 at 2 I0 is held across the triode device M1G of the generator's own SCM. Where n_s falls, F
 must rise, so the current rises with temperature, about as T^1.02 at tt (law_m of the fitted
 card) and 1.25 to 1.27 times over 0 to 70 C at the five corners. The stack then needs no
-resizing, and the box TC is 34 to 53 ppm/C (signoff run of "Electrical characteristics").
+resizing, and with stage 4 at eleven units the box TC is 23 to 39 ppm/C (signoff run of
+"Electrical characteristics").
 
 At 10 nA every device runs in weak or moderate inversion, where matching depends on gate area
 alone. Hence the long devices. Each mirror leg is four W2 L20 PMOS in series (160 um2 at i_f
@@ -274,7 +277,7 @@ The mismatch sigma of VREF is 0.50 % over 300 samples, inside the specification'
 ## Layout
 
 The core (generator, mirror, stack and pnp array) is drawn by layout/qr_core.tcl, a Magic
-script, in a box of 227 by 184 um (41 794 um2, signoff/core.toml in the CI run; its row
+script, in a box of 231 by 185 um (42 648 um2, signoff/core.toml in the CI run; its row
 core_area holds it to at most 50 000 um2). Each matched group is placed by hand:
 
 - The PMOS array at the top left holds every device on pg: the generator's branches A1..A3, B
@@ -300,11 +303,14 @@ buffer is not drawn.
 - The buffer is simulated as a schematic only, and its wiring is not extracted.
 - The supply current misses the 150 nA stretch target (166.6 nA at tt).
 - The generator's current mismatch is 7.3 % over 30 samples of the generator alone, over its
-  7 % budget (6.21 % over 300 samples of the whole reference; doc/attempts/igen_sigma-1..3.md). The output's mismatch meets
-  its limit.
+  7 % budget (6.54 % over 300 samples of the whole reference; doc/attempts/igen_sigma-1..3.md).
+  The output's mismatch meets its limit.
 - The records (noise, PSRR against frequency, ramps, 300 samples, model grid) were run at tt
   only.
 - There is no trim yet.
+- The untrimmed curve is centred through the stack with 0.1 ppm/C to spare on its 30 ppm/C row at
+  tt and 3.8 mV under the 1.26 V limit of VREF at tt; the steeper generator law that would
+  centre it at a lower VREF is not built (doc/attempts/centre-1.md).
 - The extracted netlist holds the p-well and deep n-well junctions as capacitance only, with
   no leakage: in simulation dn settles 32 mV under vbat, where on silicon MD carries the
   wells' leakage and dn sits lower by its VSG at that current (the highest p-well is 1.40 V
