@@ -7,7 +7,7 @@ and its result so far. "Result" names the run that gave it; "open" means not run
 Second-round cases are numbered S1.., the revision's V1..V5, after the first round's R1..R9;
 W1..W5 come from the review of the trim and the start-up, X1..X4 from the review of the
 landed start-up work, and Y1..Y5 from the review of those additions. "The CI run" is
-`.ci/run` on a clean clone of commit @CI@ (2026-12-25, @TIME@ UTC, extracted core with
+`.ci/run` on a clean clone of commit dac2042 (2026-12-25, 22:54 UTC, extracted core with
 the schematic buffer), except where a row names another run.
 
 .. list-table::

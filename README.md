@@ -57,7 +57,7 @@ schematic, extraction and a box of at most 50 000 um2. The buffer stays schemati
 ## Results
 
 Every figure below is from `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of
-commit @CI@ on a clean clone with an empty HOME, 2026-12-25, @TIME@ UTC. The table is the one
+commit dac2042 on a clean clone with an empty HOME, 2026-12-25, 22:54 UTC. The table is the one
 that run writes to build/signoff/quotaref/spec/table.md, copied here with the Status column
 naming the netlists (signoff's own column says "on the schematic" because the buffer is
 schematic). The core is the **extracted** layout (qr_core from layout/qr_core.tcl, capacitance
@@ -69,7 +69,7 @@ generator_n_units by model_tc). `signoff run signoff/core.toml` in the same run:
 (zero DRC errors in the kit's KLayout deck and Magic's rules, LVS match, extraction, the
 generator's start-up on the extracted core 0.66..0.83 ms, bounding box 42 648 um2 against the
 row core_area's 50 000, the faults layout_injector_gate caught by lvs and no_startup by
-core_igen_startup). The whole CI run took @DUR@ on 8 cores.
+core_igen_startup). The whole CI run took 6 min 47 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,6 +115,7 @@ core_igen_startup). The whole CI run took @DUR@ on 8 cores.
 | The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from 2.5 V to 3.6 V | at least 0 | 1.352 | V | ss_cold vdd=3.6 vfrom=2.5 | 1.352 | 1.3998 | met (extracted core, schematic buffer) |
 | The least margin of the deep n-well over its highest p-well once a 10 us supply step begins, the step from a 2.0 V plateau | at least 0 | 0.8789 | V | ss_cold vdd=3.6 vfrom=2.0 | 0.8789 | 0.90812 | met (extracted core, schematic buffer) |
 | The least margin of the deep n-well over its highest p-well once a brown-out begins (the supply to 0.3 V for 1 ms and back) | at least 0 | 0.78712 | V | ff_hot vdd=2.5 | 0.78712 | 1.1955 | met (extracted core, schematic buffer) |
+| Temperature coefficient at typical, box method, 0 to 70 C, untrimmed and centred | at most 30 | 29.906 | ppm/C | tt | 29.906 | 29.906 | met (extracted core, schematic buffer) |
 
 The untrimmed curve is centred by one unit more in stage 4 (doc/attempts/centre-1.md): it peaks
 near 20 C at tt, where the box TC is 29.9 ppm/C (row tc_typical_centred, at most 30), and

@@ -105,8 +105,8 @@ slew the 20 pF load and settle within 2 ms.
 
 ## Electrical characteristics
 
-From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit @CI@ on a
-clean clone, 2026-12-25, @TIME@ UTC (the run's table in build/signoff/quotaref/spec/table.md;
+From `signoff run signoff/quotaref.toml` in the CI run (`.ci/run`) of commit dac2042 on a
+clean clone, 2026-12-25, 22:54 UTC (the run's table in build/signoff/quotaref/spec/table.md;
 verdict SIGNOFF PASS). Every figure in this table comes from the extracted core (qr_core from
 layout/qr_core.tcl, capacitance extracted by signoff) with the schematic buffer, except the
 model rows, which compare the fitted model with that reference. The corners are tt (3.0 V,
