@@ -264,3 +264,12 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   within 0.5 V of vbat during the generator's start.
 - Fix: MDN, a PMOS from vbat to dn with its gate on the injectors' ub, holds dn at vbat until the
   release; the rows dn_margin_* judge dn against every p-well.
+
+## W4 branch units drawn: seeded operating points in a wrong state
+- What: with the PMOS array drawn in W4 L20 units (doc/attempts/igen_sigma-3.md), the tc, line,
+  psrr, pm, rout, model and ripple benches gave no figure: at scattered points of their sweeps
+  the operating point held the injectors half on and VREF at 0.5..0.85 V.
+- Cause: not found. ngspice's Newton iteration from the live state's nodesets fails there (gmin
+  and source stepping fail too, 32 times in the tc sweep at tt even with itl1 at 2000), and its
+  transient fallback settles in that state; the nodesets leave the branches' series nodes free.
+- Fix: none landed; the landed W2 array converges at every point. igen_sigma stays pending.
