@@ -309,8 +309,10 @@ buffer is not drawn.
   only.
 - There is no trim yet.
 - The untrimmed curve is centred through the stack with 0.1 ppm/C to spare on its 30 ppm/C row at
-  tt and 3.8 mV under the 1.26 V limit of VREF at tt; the steeper generator law that would
-  centre it at a lower VREF is not built (doc/attempts/centre-1.md).
+  tt and 3.8 mV under the 1.26 V limit of VREF at tt; over 30 held-out mismatch samples its TC
+  is 30.1 +- 2.4 ppm/C (doc/runs/tc_heldout.txt), so about half of the untrimmed parts exceed
+  30 ppm/C. The steeper generator law that would centre it at a lower VREF is not built
+  (doc/attempts/centre-1.md).
 - The extracted netlist holds the p-well and deep n-well junctions as capacitance only, with
   no leakage: in simulation dn settles 32 mV under vbat, where on silicon MD carries the
   wells' leakage and dn sits lower by its VSG at that current (the highest p-well is 1.40 V

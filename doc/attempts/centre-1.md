@@ -24,7 +24,9 @@ PASS, 40 of 40 rows).
 | VREF's peak at tt | about 10 C | about 20 C (1.2563 V) |
 
 The row tc_typical_centred (at most 30 ppm/C at tt) is met with 0.1 ppm/C to spare, and
-vref_typical with 3.8 mV to its 1.26 V limit. Every other row holds.
+vref_typical with 3.8 mV to its 1.26 V limit. Every other row holds. Over the 30 held-out
+mismatch samples of `make run-tc_heldout` (commit 66246d3) the TC is 30.1 +- 2.4 ppm/C (26.0 to
+34.8), so the nominal figure sits at the middle of the spread.
 
 ## The generator's law (not landed)
 
