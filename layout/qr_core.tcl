@@ -117,7 +117,7 @@ proc tap_strip {diff contact x1 x2 y} {
 set mos_offsets {nfet {gate 0.275 shift 0.155} pfet {gate 0.32 shift 0.18}}
 
 proc mos_cell {type w l contact} {
-    global devices
+    global devices mos_offsets
     if {$contact eq "top"} {set c {topc 1 botc 0}} else {set c {topc 0 botc 1}}
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 scratch w $w l $l nf 1 guard 0 {*}$c
@@ -126,25 +126,21 @@ proc mos_cell {type w l contact} {
     select cell scratch
     delete
     select clear
-    return [list def $def type $type w $w l $l contact $contact]
+    return [list def $def type $type w $w l $l contact $contact \
+                shift [dict get $mos_offsets $type shift] gate [dict get $mos_offsets $type gate]]
 }
 
 # place a unit by the centre of its diffusion, with via1 pads on its terminals
 proc mos {unit name x y} {
-    global mos_offsets
-    set type [dict get $unit type]
-    set w [dict get $unit w]
-    set l [dict get $unit l]
-    set shift [dict get $mos_offsets $type shift]
-    set gate [dict get $mos_offsets $type gate]
-    if {[dict get $unit contact] eq "top"} {
+    dict with unit {}
+    if {$contact eq "top"} {
         set origin_y [expr {$y + $shift}]
         set gate_y [expr {$y + $w / 2.0 + $gate}]
     } else {
         set origin_y [expr {$y - $shift}]
         set gate_y [expr {$y - $w / 2.0 - $gate}]
     }
-    getcell [dict get $unit def] child 0 0 parent [on_grid $x]um [on_grid $origin_y]um
+    getcell $def child 0 0 parent [on_grid $x]um [on_grid $origin_y]um
     identify $name
     select clear
     set pad [expr {$l / 2.0 + 0.19}]
@@ -159,13 +155,8 @@ proc mos {unit name x y} {
 # a kit transistor turned a quarter clockwise, placed by the centre of its diffusion: channel
 # along y, terminals at top and bottom, gate contact strip along its right side
 proc vmos {unit name xc yc} {
-    global mos_offsets
-    set type [dict get $unit type]
-    set w [dict get $unit w]
-    set l [dict get $unit l]
-    set shift [dict get $mos_offsets $type shift]
-    set gate [dict get $mos_offsets $type gate]
-    getcell [dict get $unit def] 90 child 0 0 parent [on_grid [expr {$xc + $shift}]]um [on_grid $yc]um
+    dict with unit {}
+    getcell $def 90 child 0 0 parent [on_grid [expr {$xc + $shift}]]um [on_grid $yc]um
     identify $name
     select clear
     set end [expr {$l / 2.0 + 0.145}]
