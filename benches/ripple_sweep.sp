@@ -7,17 +7,7 @@
 
 .control
 set num_threads=1
-save i(vmib)
-.include live_start.ctl
-.include live_point.ctl
-setplot const
-let ripple_vsg_max = op1.injector_vsg_v
-let ripple_live = op1.live
-let ripple_shift_worst = 0
-let ripple_pp_worst = 0
-
-save vref vbat xcore.xigen_ub i(vmib)
-alterparam ramp=0
+.include ripple_live.ctl
 * peak to peak in mV
 foreach ripple_mvpp 25 50 100
   let ripple_peak = $ripple_mvpp / 2000
@@ -27,13 +17,6 @@ foreach ripple_mvpp 25 50 100
     .include ripple_run.ctl
   end
 end
-
-echo "injector_vsg_v = $&ripple_vsg_max"
-if ripple_live and (ripple_vsg_max lt 0.5)
-  echo "shift_mv = $&ripple_shift_worst"
-  echo "pp_mv = $&ripple_pp_worst"
-else
-  echo "note: not the live state through the ripple (injectors' VSG up to $&ripple_vsg_max V, I0 as printed): no figure"
-end
+.include ripple_worst.ctl
 .endc
 .end
