@@ -273,3 +273,17 @@ Each failure met while designing quotaref: what failed, its cause, its fix. Newe
   and source stepping fail too, 32 times in the tc sweep at tt even with itl1 at 2000), and its
   transient fallback settles in that state; the nodesets leave the branches' series nodes free.
 - Fix: none landed; the landed W2 array converges at every point. igen_sigma stays pending.
+
+## Redrawn core: the upward step's return read as a unit slip
+- What: the first CI run of the redrawn core failed the step_up_back row although it was met:
+  signoff took 0.028 ms against the 1 ms limit for a figure printed without its unit's prefix.
+- Cause: with the compact en well, VREF comes back within 1 % of its final value in about 30 us
+  after the 2.5 -> 3.6 V step, far under the limit.
+- Fix: the step bench lists t_back_ms under as_printed (signoff/quotaref.toml).
+
+## dn on the injectors' gate: the no_startup fault no longer built
+- What: with MDN's gate on ub, the planted fault no_startup failed to build in the core
+  configuration (xschem exit 10), so the fault check failed.
+- Cause: the patch cut the wire from the second inverter and renamed its label to vbat, which
+  left the net ub on MDN's gate alone.
+- Fix: the patch keeps ub on the inverter's output, so only the injectors' gates move to vbat.
