@@ -310,3 +310,10 @@ the schematic buffer), except where a row names another run.
      - met in the CI run: lvs match, zero drc errors, 42 648 um2 (41 794 um2 before stage 4
        grew, in the CI run of commit 1f31b62); every locked row met. Mismatch simulation sees no gradient, so the
        placement's benefit is not itself simulated.
+   * - Z1
+     - The overshoot figures read as for any load and brown-out; they hold into 20 pF and for
+       the 0.3 V dip only.
+     - minor
+     - Datasheet and README state those bounds; circuit unchanged.
+     - no row
+     - open: not guarded in CI

@@ -124,11 +124,12 @@ uncentred design (about T^1.02); a steeper law, which would centre the curve at 
 was studied on the generator alone and not built.
 
 VREF rises with little overshoot. Its peak over its final value is 0.08..0.66 % on the 10 us ramp
-at every corner, both supply ends and both temperature ends, 0.74..2.98 % after the 0.3 V
-brown-out and at most 2.68 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and from a
-2.0 V plateau), all from the CI run above. The start-up that does this is described in
+into 20 pF at every corner, both supply ends and both temperature ends, 0.74..2.98 % after the
+0.3 V brown-out and at most 2.68 % after 10 us supply steps (3.6 -> 2.5 V, 2.5 -> 3.6 V and
+from a 2.0 V plateau), all from the CI run above. The start-up that does this is described in
 doc/datasheet.md ("Start-up"), and the recorded attempts that led to it are
-doc/attempts/overshoot-1..3.md.
+doc/attempts/overshoot-1..3.md. Into 1 pF VREF overshoots far more on power-up, because the
+buffer then follows the core's own overshoot, so the 0.66 % figure fails there.
 
 The DC and AC benches (tc, line, psrr, pm, rout, noise, the model's blocks) take their
 operating point from the circuit's own start-up at the same corner, supply, temperature and

@@ -6,10 +6,12 @@ its untrimmed output at 1.256 V within 23 to 39 ppm/C over 0 to 70 C at the five
 corners (extracted core with the schematic buffer, in the signoff run of "Electrical
 characteristics"). Every MOS is a g5v0d10v5 device, so the circuit tolerates the full voltage of the battery.
 The output is buffered and drives 1 to 20 pF of gate load, for example the reference input of
-the 1.8 V regulator and the retention memory's bias. It overshoots its final value by at most
-0.66 % at power-up, 3.0 % after a brown-out and 2.7 % after a supply step (see "Electrical
-characteristics"). An ADC that samples its reference needs
-its own buffer or reservoir (see "Load on VREF").
+the 1.8 V regulator and the retention memory's bias. Into 20 pF it overshoots its final value
+by at most 0.66 % at power-up, 3.0 % after a brown-out to 0.3 V for 1 ms and 2.7 % after a
+supply step (see "Electrical characteristics"). Into lighter loads the power-up overshoot is
+far larger, because the buffer then follows the core's own overshoot, and shallower
+brown-outs (to about 1 to 1.5 V) overshoot more than the 0.3 V one. An ADC that samples its
+reference needs its own buffer or reservoir (see "Load on VREF").
 
 ## Operation
 
@@ -49,7 +51,9 @@ against five diode-connected devices and a 0.3 pF MOS capacitor. Once the loop r
 lifts st to vbat, the output u of the first inverter falls, and the second inverter turns
 both injectors off.
 There is no latch or keeper. If the copy stays low for longer than its filter, for example
-after a brown-out, st falls and the injectors are re-armed. The filter rides out the short dip
+after a brown-out, st falls and the injectors are re-armed. A dip that holds the supply near
+1.5 V keeps st high, so the injectors are not re-armed, and VREF can stay more than 1 % low
+for several milliseconds after the supply returns. The filter rides out the short dip
 of the copy on a downward supply step. A 0.3 pF MOS capacitor from u to vbat holds the
 injectors on through a fast supply ramp.
 
@@ -239,7 +243,8 @@ and in the deck, with the card of the corner:
     .endc
 
 The model has no mismatch and no noise. Its turn-on is a fit to the DC supply sweep and has
-not been compared with the transistors on a ramp. It is valid from 2.5 to 3.6 V and 0 to
+not been compared with the transistors on a ramp; it does not show the core's power-up
+overshoot, which reaches VREF under light loads. It is valid from 2.5 to 3.6 V and 0 to
 70 C at the corner it was fitted to.
 
 ## Sizing on thick oxide and the battery rail
